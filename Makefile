@@ -1,0 +1,38 @@
+PYTHON_VERSION ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+CELL_MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+CONFIGS := $(wildcard signoff/*.toml)
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: setup rtl test signoff check clean
+
+setup: $(VENV)/ready rtl
+
+$(VENV)/ready: requirements.txt
+	$(PYTHON_VERSION) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+rtl: build/rtl/sequencer.vvp build/rtl/sequencer.spice
+
+build/rtl/sequencer.vvp: rtl/sequencer.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -s sequencer -o $@ rtl/sequencer.sv $(CELL_MODELS)/sg13g2_stdcell.v $(CELL_MODELS)/sg13g2_udp.v
+
+build/rtl/sequencer.spice: rtl/sequencer.sv flow/sequencer_netlist.py
+	mkdir -p build/rtl
+	$(PYTHON) flow/sequencer_netlist.py
+
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+signoff: setup
+	for config in $(SIGNOFF_CONFIGS); do signoff run $$config || exit 1; done
+
+check: test signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,60 @@
+* gain_stage: npn13G2 pair with thermometer-switched emitter degeneration
+
+.subckt gain_stage INP INN OUTP OUTN S1 S2 S3 EN NBIAS EN_B VDD VSS
+
+* pair, 3 mA a side
+xq1 OUTN INP E1 VSS npn13G2 Nx=4
+xq2 OUTP INN E2 VSS npn13G2 Nx=4
+
+* loads, 150 ohm
+xrl1 RAIL OUTN VSS rppd w=2u l=0.9u
+xrl2 RAIL OUTP VSS rppd w=2u l=0.9u
+
+* common-mode drop, 30 ohm at 6 mA
+* keeps an npn that an overload turns off below 1.5 V, with its collector at the rail
+xrcm SWITCHED RAIL VSS rppd w=10u l=0.89u
+
+* header
+xhdr1 SWITCHED EN_B VDD VDD sg13_hv_pmos w=300u l=0.45u ng=30 as=60p ad=57p ps=332u pd=311.4u
+xhdr2 SWITCHED EN_B VDD VDD sg13_hv_pmos w=300u l=0.45u ng=30 as=60p ad=57p ps=332u pd=311.4u
+
+* tails, 30 units of 100 uA a side
+xt1 E1 NBIAS VSS VSS sg13_hv_nmos w=20u l=0.45u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u
+xt2 E1 NBIAS VSS VSS sg13_hv_nmos w=20u l=0.45u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u
+xt3 E1 NBIAS VSS VSS sg13_hv_nmos w=20u l=0.45u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u
+xt4 E2 NBIAS VSS VSS sg13_hv_nmos w=20u l=0.45u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u
+xt5 E2 NBIAS VSS VSS sg13_hv_nmos w=20u l=0.45u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u
+xt6 E2 NBIAS VSS VSS sg13_hv_nmos w=20u l=0.45u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u
+
+* degeneration, one branch per thermometer bit
+* half of every branch, the fixed one too, is its switch, so a change of on-resistance scales
+* all codes alike and leaves the steps in place, with small switches on the emitters
+* values include the tails' output resistance (about 6 kohm between emitters) and the 2/gm of the pair
+* fixed branch, 1430 ohm, code 00
+xr0a E1 M0A VSS rppd w=1u l=1.11u
+xs0 M0A EN M0B VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xr0b M0B E2 VSS rppd w=1u l=1.11u
+
+* t1 branch, 1090 ohm
+xr1a E1 M1A VSS rppd w=2u l=1.83u
+xs1 M1A S1 M1B VSS sg13_hv_nmos w=7u l=0.45u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u
+xr1b M1B E2 VSS rppd w=2u l=1.83u
+
+* t2 branch, 490 ohm
+xr2a E1 M2A VSS rppd w=2u l=0.67u
+xs2 M2A S2 M2B VSS sg13_hv_nmos w=15u l=0.45u ng=2 as=5.1p ad=2.85p ps=31.36u pd=15.76u
+xr2b M2B E2 VSS rppd w=2u l=0.67u
+
+* t3 branch, 190 ohm
+xr3a E1 M3A VSS rppd w=4u l=0.48u
+xs3 M3A S3 M3B VSS sg13_hv_nmos w=37u l=0.45u ng=4 as=9.805p ad=7.03p ps=57.62u pd=38.52u
+xr3b M3B E2 VSS rppd w=4u l=0.48u
+
+* estimated wire load
+cw1 E1 VSS 6f
+cw2 E2 VSS 6f
+cw3 OUTP VSS 6f
+cw4 OUTN VSS 6f
+cw5 RAIL VSS 10f
+
+.ends gain_stage

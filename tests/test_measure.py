@@ -1,0 +1,311 @@
+import math
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
+sys.path.insert(0, str(ROOT / "measure"))
+
+import noiseparam_bench  # noqa: E402
+import npn  # noqa: E402
+import op_bench  # noqa: E402
+import p1db  # noqa: E402
+import pdbase_bench  # noqa: E402
+import tone  # noqa: E402
+import wake  # noqa: E402
+
+FREQUENCY = 1e9
+
+
+def sampled(stop, step=5e-12):
+    return np.arange(0, stop + step / 2, step)
+
+
+def write_wrdata(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    with open(path, "w") as stream:
+        stream.write(" ".join(names) + "\n")
+        for row in rows:
+            stream.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+# tone amplitudes
+
+def test_tone_amplitude_known_answer():
+    time = sampled(10e-9)
+    signal = 0.3 * np.sin(2 * math.pi * FREQUENCY * time + 0.4) + 0.1
+    assert tone.tone_amplitude(time, signal, FREQUENCY, 2e-9, 6e-9) == pytest.approx(0.3, rel=1e-3)
+
+
+def test_tone_amplitude_rejects_partial_period_and_outside_window():
+    time = sampled(10e-9)
+    signal = np.sin(2 * math.pi * FREQUENCY * time)
+    with pytest.raises(tone.WaveformError):
+        tone.tone_amplitude(time, signal, FREQUENCY, 1e-9, 2.5e-9)
+    with pytest.raises(tone.WaveformError):
+        tone.tone_amplitude(time, signal, FREQUENCY, 9e-9, 12e-9)
+
+
+def test_settling_time_known_answer():
+    tau = 5e-9
+    starts = np.arange(0, 200e-9, 1e-9)
+    amplitudes = 1 - np.exp(-starts / tau)
+    found = tone.settling_time(starts, amplitudes, 1.0, 1.0)
+    # within 1 dB once 1 - exp(-t/tau) reaches 10^(-1/20)
+    expected = -tau * math.log(1 - 10 ** (-1 / 20))
+    assert expected <= found < expected + 1e-9
+
+
+def test_settling_time_sees_overshoot_as_well_as_undershoot():
+    starts = np.arange(0, 50e-9, 1e-9)
+    amplitudes = np.ones_like(starts)
+    amplitudes[10] = 1.3
+    assert tone.settling_time(starts, amplitudes, 1.0, 1.0) == pytest.approx(11e-9)
+    amplitudes[10] = 1 / 1.3
+    assert tone.settling_time(starts, amplitudes, 1.0, 1.0) == pytest.approx(11e-9)
+
+
+def test_settling_time_fails_when_never_settled():
+    starts = np.arange(0, 10e-9, 1e-9)
+    amplitudes = np.linspace(0.1, 0.5, len(starts))
+    with pytest.raises(tone.WaveformError):
+        tone.settling_time(starts, amplitudes, 1.0, 1.0)
+
+
+def tanh_compression(limit):
+    """Input at which limit*tanh(x/limit) has lost 1 dB, by bisection."""
+    low, high = 1e-6, 10.0
+    target = 10 ** (-1 / 20)
+    for _ in range(200):
+        middle = (low + high) / 2
+        if math.tanh(middle) / middle > target:
+            low = middle
+        else:
+            high = middle
+    return limit * math.tanh(low)
+
+
+def test_compression_point_of_tanh():
+    limit = 0.4
+    inputs = 0.01 * 10 ** (np.arange(40) / 20)
+    outputs = limit * np.tanh(inputs / limit)
+    assert tone.compression_point(inputs, outputs) == pytest.approx(tanh_compression(limit), rel=0.02)
+
+
+def test_compression_point_scales_with_gain():
+    inputs = 0.01 * 10 ** (np.arange(40) / 20)
+    outputs = 0.4 * np.tanh(inputs / 0.4)
+    assert tone.compression_point(inputs, 2 * outputs) == pytest.approx(2 * tone.compression_point(inputs, outputs), rel=1e-6)
+
+
+def test_compression_point_fails_on_linear_and_on_falling_inputs():
+    inputs = 0.01 * 10 ** (np.arange(10) / 20)
+    with pytest.raises(tone.WaveformError):
+        tone.compression_point(inputs, 5 * inputs)
+    with pytest.raises(tone.WaveformError):
+        tone.compression_point(inputs[::-1], 5 * inputs[::-1])
+
+
+def test_read_wrdata_rejects_missing_and_garbled(tmp_path):
+    with pytest.raises(tone.WaveformError):
+        tone.read_wrdata(tmp_path / "absent.txt", ["time"])
+    for name in ("wrdata_text_value.txt", "wrdata_short_row.txt", "wrdata_header_only.txt"):
+        with pytest.raises(tone.WaveformError):
+            tone.read_wrdata(CASES / name, ["time", "vod"])
+    with pytest.raises(tone.WaveformError):
+        tone.read_wrdata(CASES / "wrdata_good.txt", ["time", "absent"])
+    assert len(tone.read_wrdata(CASES / "wrdata_good.txt", ["time", "vod"])["vod"]) == 3
+
+
+# wake-up
+
+def wake_columns(released=20e-9, ready=80e-9, tau=6e-9, final=0.05):
+    time = sampled(200e-9)
+    logic = 1.2
+    pd = np.where(time < released, logic, 0.0)
+    ready_pin = np.where(time < ready, 0.0, logic)
+    amplitude = np.where(time < released, 0.0, final * (1 - np.exp(-(time - released) / tau)))
+    vod = amplitude * np.sin(2 * math.pi * FREQUENCY * time)
+    idd = np.where(time < released, 1e-6, 0.026)
+    idd[np.argmin(abs(time - 30e-9))] = 0.04
+    return {"time": time, "vod": vod, "v(pd)": pd, "v(ready)": ready_pin, "idd": idd,
+            "vce_input": np.full_like(time, 0.8), "ic_input": np.full_like(time, 1e-3),
+            "vce_follower": np.full_like(time, 1.1), "ic_follower": np.full_like(time, 1e-3),
+            "vce_off": np.full_like(time, 2.4), "ic_off": np.full_like(time, 1e-9)}
+
+
+def test_wake_known_answer():
+    figures = wake.measure(wake_columns(tau=6e-9), FREQUENCY, 0.01, 1.0)
+    expected = -6e-9 * math.log(1 - 10 ** (-1 / 20)) * 1e9
+    assert expected <= figures["wake_ns"] <= expected + 2.5
+    assert figures["ready_ns"] == pytest.approx(60, abs=0.05)
+    assert figures["tone_gain_db"] == pytest.approx(20 * math.log10(2 * 0.05 / 0.01), abs=0.05)
+    assert figures["peak_idd_ma"] == pytest.approx(40, rel=1e-6)
+
+
+def test_wake_slower_settling_reads_longer():
+    quick = wake.measure(wake_columns(tau=4e-9), FREQUENCY, 0.01, 1.0)["wake_ns"]
+    slow = wake.measure(wake_columns(tau=8e-9), FREQUENCY, 0.01, 1.0)["wake_ns"]
+    assert slow > 1.8 * quick
+
+
+def test_wake_takes_highest_biased_vce_in_both_orders():
+    columns = wake_columns()
+    assert wake.measure(columns, FREQUENCY, 0.01, 1.0)["vce_wake_max_v"] == pytest.approx(1.1)
+    columns["vce_input"], columns["vce_follower"] = columns["vce_follower"], columns["vce_input"]
+    assert wake.measure(columns, FREQUENCY, 0.01, 1.0)["vce_wake_max_v"] == pytest.approx(1.1)
+
+
+def test_wake_fails_on_a_vce_without_its_current():
+    columns = wake_columns()
+    del columns["ic_input"]
+    with pytest.raises(tone.WaveformError):
+        wake.measure(columns, FREQUENCY, 0.01, 1.0)
+
+
+def test_wake_fails_without_ready():
+    columns = wake_columns()
+    columns["v(ready)"] = np.zeros_like(columns["time"])
+    columns["v(ready)"][0] = 1.2
+    with pytest.raises(tone.WaveformError):
+        wake.measure(columns, FREQUENCY, 0.01, 1.0)
+
+
+# compression steps
+
+def stepped(limit=0.4, gain=10.0, first=5e-3, steps=41, step_time=3e-9):
+    time = sampled(steps * step_time)
+    level = first * 10 ** (np.minimum(np.floor(time / step_time), steps - 1) / 20)
+    vod = limit * np.tanh(gain * level / limit) * np.sin(2 * math.pi * FREQUENCY * time)
+    return {"time": time, "vod": vod}
+
+
+def test_step_amplitudes_and_compression():
+    outputs = p1db.step_amplitudes(stepped(), "vod", FREQUENCY, 3e-9, 41)
+    assert outputs[0] == pytest.approx(0.05, rel=0.01)
+    inputs = 5e-3 * 10 ** (np.arange(41) / 20)
+    # a tone through tanh is compressed a little more than tanh's own static curve
+    found = tone.compression_point(inputs, outputs)
+    assert 0.8 * tanh_compression(0.4) < found < 1.05 * tanh_compression(0.4)
+
+
+def test_p1db_command_line(tmp_path):
+    write_wrdata(tmp_path / "p1db.txt", stepped())
+    done = subprocess.run([sys.executable, str(ROOT / "measure" / "p1db.py"), "--data", str(tmp_path / "p1db.txt")],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    value = float(done.stdout.split("out_vppd = ")[1].split()[0])
+    assert 1.6 * tanh_compression(0.4) < value < 2.1 * tanh_compression(0.4)
+
+
+def test_p1db_command_line_fails_on_missing_file(tmp_path):
+    done = subprocess.run([sys.executable, str(ROOT / "measure" / "p1db.py"), "--data", str(tmp_path / "none.txt")],
+                          capture_output=True, text=True)
+    assert done.returncode != 0
+
+
+# collector-emitter voltages
+
+def test_op_worst_ignores_unbiased_and_picks_highest_in_both_orders():
+    columns = stepped()
+    time = columns["time"]
+    devices = [npn.Transistor("xdut.a", "c1", "b1", "e1"), npn.Transistor("xdut.b", "c2", "b2", "e2"),
+               npn.Transistor("xdut.c", "c3", "b3", "e3")]
+    columns |= {"vce0": np.full_like(time, 0.9), "ic0": np.full_like(time, 1e-3),
+                "vce1": np.full_like(time, 1.2), "ic1": np.full_like(time, 1e-3),
+                "vce2": np.full_like(time, 2.0), "ic2": np.full_like(time, 1e-6)}
+    (vce, path), _ = op_bench.worst(columns, devices)
+    assert (vce, path) == (pytest.approx(1.2), "xdut.b")
+    columns["vce0"], columns["vce1"] = columns["vce1"].copy(), columns["vce0"].copy()
+    (vce, path), _ = op_bench.worst(columns, devices)
+    assert (vce, path) == (pytest.approx(1.2), "xdut.a")
+
+
+def test_op_worst_counts_only_steps_up_to_ten_db_past_compression():
+    columns = stepped()
+    time = columns["time"]
+    devices = [npn.Transistor("xdut.a", "c1", "b1", "e1")]
+    late = time > 38 * 3e-9
+    columns |= {"vce0": np.where(late, 1.9, 1.0), "ic0": np.full_like(time, 1e-3)}
+    (vce, _), _ = op_bench.worst(columns, devices)
+    assert vce == pytest.approx(1.0)
+
+
+# netlist walk
+
+NETLIST = """
+.subckt pair a b c vss
+xq1 c a e vss npn13G2 Nx=8
+xq2 c b e vss npn13G2 Nx = 4
+r1 e vss 100
+.ends pair
+.subckt top in1 in2 out vss
+xp in1 in2 mid vss pair
+xq3 out
++ mid out vss npn13G2
+.ends top
+"""
+
+
+def test_npn_walk_names_nets_from_the_top():
+    found = list(npn.transistors(npn.read_subcircuits(NETLIST), "top", "xdut", ["inp", "inn", "outp", "0"]))
+    assert [(one.path, one.collector, one.base, one.emitter) for one in found] == [
+        ("xdut.xp.xq1", "xdut.mid", "inp", "xdut.xp.e"),
+        ("xdut.xp.xq2", "xdut.mid", "inn", "xdut.xp.e"),
+        ("xdut.xq3", "outp", "xdut.mid", "outp"),
+    ]
+    assert found[0].current_vector == "@q.xdut.xp.xq1.qnpn13g2[ic]"
+
+
+def test_npn_walk_fails_on_wrong_port_count_and_missing_cell():
+    subcircuits = npn.read_subcircuits(NETLIST)
+    with pytest.raises(npn.NetlistError):
+        list(npn.transistors(subcircuits, "top", "xdut", ["inp", "inn"]))
+    with pytest.raises(npn.NetlistError):
+        list(npn.transistors(subcircuits, "absent", "xdut", []))
+
+
+def test_forced_base_currents_go_into_the_right_subcircuits():
+    subcircuits = npn.read_subcircuits(NETLIST)
+    nets = npn.base_nets(subcircuits)
+    assert nets == {"pair": ["a", "b"], "top": ["mid"]}
+    text = pdbase_bench.forced(NETLIST, nets)
+    pair = text.split(".ends pair")[0]
+    assert "iforce_0 0 a 1u" in pair and "iforce_1 0 b 1u" in pair
+    assert "iforce_0 0 mid 1u" in text.split(".ends pair")[1]
+
+
+def test_pdbase_highest_over_phases_in_both_orders():
+    time = np.linspace(0, 600e-9, 601)
+    columns = {"time": time, "vb0": np.where(time > 350e-9, 0.05, 0.01), "vb1": np.where(time > 350e-9, 0.02, 0.03)}
+    assert pdbase_bench.highest(columns, ["vb0", "vb1"], ["x", "y"]) == (pytest.approx(0.05), "x", "absent")
+    assert pdbase_bench.highest(columns, ["vb1", "vb0"], ["y", "x"]) == (pytest.approx(0.05), "x", "absent")
+
+
+# source reflection of the noise bench's line
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_line_reflection_is_one_third_and_turns_with_the_delay(tmp_path):
+    noiseparam_bench.run(noiseparam_bench.reflection_deck(200.0, True), tmp_path, "source")
+    rows = noiseparam_bench.read_table(tmp_path / "source.txt", 3)
+    impedance = rows[:, 1] + 1j * rows[:, 2]
+    gamma = (impedance - 100) / (impedance + 100)
+    # a ladder of 70 sections holds 1/3 closely up to 3 GHz and dips a little towards its cut-off
+    assert np.allclose(abs(gamma[rows[:, 0] <= 3e9]), 1 / 3, atol=0.01)
+    assert np.allclose(abs(gamma), 1 / 3, atol=0.03)
+    phase = np.unwrap(np.angle(gamma))
+    rate = -np.polyfit(rows[:, 0], phase, 1)[0] / (2 * math.pi)
+    assert rate == pytest.approx(2 * 0.9e-9, rel=0.02)
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_matched_source_does_not_reflect(tmp_path):
+    noiseparam_bench.run(noiseparam_bench.reflection_deck(100.0, False), tmp_path, "source")
+    rows = noiseparam_bench.read_table(tmp_path / "source.txt", 3)
+    assert np.allclose(rows[:, 1], 100, atol=1e-6) and np.allclose(rows[:, 2], 0, atol=1e-6)
