@@ -41,6 +41,9 @@ let wide_3 = vecmax(error_3)
 let wide_12 = (wide_1 + wide_2 + abs(wide_1 - wide_2))/2
 let step_error_wide_db = (wide_12 + wide_3 + abs(wide_12 - wide_3))/2
 let check_ghz = frequency[90]/1e9
-print check_ghz step_error_db step_error_wide_db
+let step_1_db = ac2.sdd21_1[90] - ac1.sdd21_0[90]
+let step_2_db = ac3.sdd21_2[90] - ac2.sdd21_1[90]
+let step_3_db = ac4.sdd21_3[90] - ac3.sdd21_2[90]
+print check_ghz step_1_db step_2_db step_3_db step_error_db step_error_wide_db
 .endc
 .end

@@ -30,10 +30,12 @@ xt6 E2 NBIAS VSS VSS sg13_hv_nmos w=20u l=0.45u ng=10 as=4.4p ad=3.8p ps=28.4u p
 * half of every branch, the fixed one too, is its switch, so a change of on-resistance scales
 * all codes alike and leaves the steps in place, with small switches on the emitters
 * values include the tails' output resistance (about 6 kohm between emitters) and the 2/gm of the pair
-* fixed branch, 1430 ohm, code 00
-xr0a E1 M0A VSS rppd w=1u l=1.11u
-xs0 M0A EN M0B VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-xr0b M0B E2 VSS rppd w=1u l=1.11u
+* fixed branch, about 1600 ohm, code 00
+* set about 10 % above the typical optimum, because the tails' output resistance falls at ss_hot
+* and shrinks the first step there
+xr0a E1 M0A VSS rppd w=1u l=1.3u
+xs0 M0A EN M0B VSS sg13_hv_nmos w=4.4u l=0.45u ng=1 as=1.496p ad=1.496p ps=9.48u pd=9.48u
+xr0b M0B E2 VSS rppd w=1u l=1.3u
 
 * t1 branch, 1090 ohm
 xr1a E1 M1A VSS rppd w=2u l=1.83u

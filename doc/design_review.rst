@@ -1,0 +1,115 @@
+Design review findings
+======================
+
+The plan was reviewed twice before design work, by reading it against the specification.
+Nothing was simulated in either review. The first review's findings were fixed in the plan; the
+second review's cases arrived after the first cut was built and were checked against it. The
+tables give each finding, how it was resolved, and the bench or run of this project that covers
+it. Row names are those of ``signoff/algshuntvga.toml`` and its included limits.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Two binary-weighted degeneration branches cannot give three 6 dB steps, because branch
+       conductances add. The best choice still leaves a 2.8 dB step error.
+     - high
+     - G1 and G0 are decoded by kit cells into a thermometer code, one degeneration branch per
+       step (``gain_stage``, ``algshuntvga``).
+     - rows gain_step and gain_max at every corner (steps and ac benches); the planted fault
+       ``swapped_degeneration_gates`` must fail gain_step
+   * - 2
+     - The follower's VCE with its collector at VDD reaches 1.55 V at full scale and up to
+       1.97 V in overload.
+     - high
+     - The follower collectors share a decoupled rail 0.58 V below VDD (``output_buffer``).
+     - row vce_max at every corner and code (op bench at rest, full scale and 10 dB past
+       compression)
+   * - 3
+     - Opening a switch in series with an ideal current source does not stop it, so
+       power-down current misses its limit or the simulator drives the pin to an absurd
+       voltage.
+     - high
+     - The bench reference is an sg13_hv_pmos mirror with its own supply. In power-down a
+       transmission gate opens and an sg13_hv_pmos ties IREF to VDD (``bias_distributor``).
+     - row pd_current (pd bench, a transient with the transistor-level sequencer)
+   * - 4
+     - A boost current into a unit diode overshoots every tail to eleven times its current
+       until BOOST falls, which never happens without a clock.
+     - high
+     - BOOST switches in a diode ten times wider with the tenfold current, so the line aims at
+       its final voltage (``bias_distributor``).
+     - row wake_up at every corner; the wake bench prints peak supply current and the highest
+       VCE during wake-up. The stopped-clock case of the logic bench is not built yet and is
+       listed as pending.
+   * - 5
+     - A cross-coupled level shifter keeps its state when VDDL is absent, so the bias may turn
+       on with VDD alone, or stay on after VDDL is lost.
+     - high
+     - A VDDL-present detector in the VDD domain forces every shifter output to the
+       power-down state below about 0.7 V of VDDL (``level_shifter``).
+     - rows pd_current and pd_base, each over a second phase at VDDL = 0 V. The VDD-first ramp
+       run outside CI is not recorded yet and is listed as pending.
+   * - 6
+     - With one Nx = 8 device per side the noise figure is about 4 dB at typical and 4.8 dB at
+       ss_hot, because the budget left out the RF share at finite loop gain.
+     - medium
+     - Two repeated Nx = 8 devices per side, RF near 450 ohm (``input_stage``).
+     - row noise_figure at every corner (noise bench); the noise contribution listing at
+       typical shows every kit resistor and switch with a positive share
+   * - 7
+     - The noise budget placed the optimum source resistance near 90 to 100 ohm per side,
+       0.28 from the conjugate of S11.
+     - medium
+     - Input devices and RF sized so that base-resistance and RF noise are about equal.
+     - row gamma_match at typical (noiseparam bench, which prints the optimum reflection and
+       S11 at every corner), and the extractor's tests in ``tests/test_noiseparam.py``
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 30 32
+
+   * - #
+     - Case
+     - Resolution
+     - Covered by
+   * - 1
+     - A clock that keeps running in power-down charges the flip-flop clock pins, which alone
+       could exceed the 20 uA limit.
+     - Fixed. The sequencer's clock passes through the kit's latch clock gate
+       (sg13g2_lgcp_1), enabled only while PD is low, so no flip-flop clock pin toggles in
+       power-down.
+     - row pd_current: the pd bench runs the synthesised sequencer as kit cells at transistor
+       level on VDDL with CLK running at 200 MHz
+   * - 2
+     - Capacitance on the gain-stage emitters raises the gain of the low codes towards 3 GHz,
+       so a 1 GHz step check hides steps of only 2.4 dB there.
+     - Partly fixed. Each degeneration branch is a T with its switch in the middle, sized to
+       its branch, which cuts the emitter capacitance. The worst step error across the band
+       is still above 1 dB and stays open.
+     - own row gain_step_wide (steps bench, 100 MHz to 3 GHz), listed as pending with its best
+       figure
+   * - 3
+     - With PD low while a supply arrives, the sequencer is never reset, so READY can be high
+       while the bias is still settling.
+     - Rule added: PD must be high until VDD and VDDL are both in range, and again after either
+       is lost (README, Pins). The wake bench with both supply orders is not built yet.
+     - listed as pending
+   * - 4
+     - Coupling capacitors at the inputs are discharged in power-down and charge through about
+       620 ohm on wake-up, which can stretch wake-up well past 100 ns.
+     - Still open. The README gives the largest common-mode capacitance allowed at each input.
+       The wake bench does not drive the macro through that capacitance yet.
+     - listed as pending

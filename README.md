@@ -1,0 +1,122 @@
+# ALG Shunt VGA
+
+ALG Shunt VGA is a hard macro on IHP SG13G2 for the receive front end of an optical-link chip.
+It is a differential variable-gain amplifier matched to a 100 Ω differential line, with at
+least 18 dB of gain up to 3 GHz at its highest code into the next stage's 100 Ω differential
+input. Two gain-code pins set the gain in 6 dB steps. A power-down pin turns it off, and a
+clocked sequencer wakes it. The input stage is a shunt-feedback npn13G2 pair whose feedback
+resistor sets both the input match and a noise optimum close to the conjugate of S11. That
+optimum is measured with the wide-band frequency-variation method (Hu and Sang).
+
+```
+   INP ──┐  ┌─────────────┐   ┌─────────────┐   ┌───────────────┐
+         ├──┤ input_stage ├───┤ gain_stage  ├───┤ output_buffer ├──┬── OUTP
+   INN ──┘  │ shunt RF    │   │ switched RE │   │ EF, clamp     │  └── OUTN
+            └──────▲──────┘   └──▲──────▲───┘   └───▲───────▲───┘
+                   │ tails       │ tails│ S1..S3    │ tails │ clamp
+            ┌──────┴─────────────┴──────│───────────┴┐      │
+  IREF ─────┤ bias_distributor          │            │      │
+            │ mirrors, PD switches,     │            │      │
+            │ boost                     │            │      │
+            └──────▲────────────────────│────────────┘      │
+                   │ EN, BST            │                   │
+            ┌──────┴────────────────────┴───────────────────┴──┐
+            │ level_shifter, VDDL to VDD, with VDDL detector    │
+            └──────▲────────────────────────────▲──────────────┘
+                   │ BIAS_ON, BOOST, CLAMP      │ T1..T3
+            ┌──────┴──────┐              ┌──────┴──────┐
+  PD, CLK ──┤ sequencer   ├── READY      │ code decode ├── G1, G0
+            └─────────────┘              └─────────────┘
+            VDDL domain (1.2 V)                          VDD domain (2.5 V) above
+```
+
+## Results
+
+Every figure below comes from the schematic (hand-written SPICE with junction areas and
+estimated wire loads, the sequencer synthesised to kit cells or run in Icarus through
+d_cosim). None comes from an extracted layout or from the model, neither of which exists yet.
+Each was printed by `signoff sim signoff/algshuntvga.toml BENCH --corner CORNER` on the
+committed sources; the worst corner is given where a row runs at several.
+
+RESULTS_TABLE
+
+## Use
+
+The project needs `signoff`, the sign-off command installed on the design machine, together
+with ngspice, Icarus Verilog, Yosys and the IHP SG13G2 kit under `$PDK_ROOT`. Set up, then run
+the tests and the whole sign-off:
+
+```
+make setup
+make check
+```
+
+`make check` runs the tests in `tests/` and `signoff run` on each configuration in `signoff/`.
+Only a last line of SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that everything that failed
+is listed in `signoff/pending`, which holds every row of the specification that is not met yet
+and every part that is not built yet, each with its reason.
+
+## Pins
+
+| Pin | Direction | Domain | Function |
+|---|---|---|---|
+| INP, INN | input | analog | 100 Ω differential input. The DC level is set by the input stage, so the source must float in common mode. |
+| OUTP, OUTN | output | analog | into 100 Ω differential, with up to 100 fF from each pin to VSS |
+| G1, G0 | input | VDDL | gain code, 11 is the highest gain and 00 is 18 dB lower |
+| PD | input | VDDL | high powers down, asynchronous to CLK |
+| CLK | input | VDDL | 200 MHz clock for the wake-up sequencer |
+| READY | output | VDDL | high once the output is valid |
+| IREF | input | analog | 100 µA at 27 C, proportional to absolute temperature, sourced into the pin with compliance to VDD |
+| VDD | supply | | 2.375 V to 2.625 V |
+| VDDL | supply | | 1.08 V to 1.32 V |
+| VSS | ground | | |
+
+PD is the sequencer's only reset. It must be high while VDD and VDDL come up, until both are in
+range, and must be raised again after either supply has been lost. With PD low during a supply
+ramp the sequencer can start in any state and READY can rise before the bias has settled.
+
+In power-down every npn13G2 base is pulled to VSS, so the input pins sit at 0 V. A source that
+floats in common mode through coupling capacitors must recharge them through the input stage,
+about 620 Ω per side, when the macro wakes. The wake-up time of the results table holds for a
+common-mode capacitance of at most CM_LIMIT on each input pin, coupling capacitors included.
+
+While VDDL is below about 0.7 V, a detector in the VDD domain holds the macro in power-down
+whatever its control latches held before.
+
+## Design
+
+The input stage is an npn13G2 pair whose collectors feed back to their bases through about
+450 Ω of rppd. Each side is two repeated Nx = 8 devices, so that base resistance and the
+feedback resistor make about equal shares of the noise, which places the noise optimum near the
+conjugate of S11. The gain stage is an npn13G2 pair with one tail per emitter and four
+degeneration branches between the emitters, one fixed and three switched by a thermometer code
+(T1 = G1 or G0, T2 = G1, T3 = G1 and G0) decoded by kit standard cells. Each branch is a T with
+its sg13_hv_nmos switch in the middle, which keeps the switch's capacitance off the emitters.
+The output buffer is a pair of npn13G2 emitter followers whose collectors share a decoupled
+rail 0.58 V below VDD, so that no biased transistor sees more than 1.5 V even in overload. An
+sg13_hv_pmos between the follower bases clamps the output while the bias settles.
+
+The bias distributor mirrors IREF into every tail. In power-down its series switch opens and
+IREF is tied to VDD, the gate lines are pulled to VSS, the load rails are cut by sg13_hv_pmos
+headers and every base is pulled low. While BOOST is high a tenfold current drives a tenfold
+diode, so the gate lines charge about eleven times faster towards their final voltage.
+
+The sequencer (`rtl/sequencer.sv`) gates CLK with a kit clock-gate cell while PD is high,
+synchronises PD through two flip-flops and counts. BOOST falls on the 4th rising CLK edge after
+PD falls, and CLAMP falls with READY rising on the 12th.
+
+The design notes (`doc/design_notes.rst`) record the failures met while building, and
+`doc/design_review.rst` lists the review findings with the runs that cover them.
+
+## Files
+
+| Path | Contents |
+|---|---|
+| `circuits/` | one subcircuit per block, and the top subcircuit `algshuntvga` |
+| `rtl/` | the sequencer |
+| `benches/` | ngspice decks, one per bench, and their shared parts |
+| `measure/` | measurement scripts, the noise-parameter extractor and the command benches |
+| `flow/` | synthesis of the sequencer into a transistor-level netlist of kit cells |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `tests/` | tests of the measurement scripts and the sequencer, own inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `doc/` | design notes, review findings and plots |
