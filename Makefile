@@ -7,7 +7,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup rtl test signoff check clean
+.PHONY: setup rtl test signoff check plots clean
 
 setup: $(VENV)/ready rtl
 
@@ -33,6 +33,10 @@ signoff: setup
 	for config in $(SIGNOFF_CONFIGS); do signoff run $$config || exit 1; done
 
 check: test signoff
+
+# datasheet curves, from the run folder of the last sign-off
+plots: setup
+	$(PYTHON) doc/plots.py build/signoff/algshuntvga/spec
 
 clean:
 	rm -rf build

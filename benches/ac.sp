@@ -32,5 +32,10 @@ if op1.code > 2.5
   print bw_ghz
 end
 meas ac s11_db max sdd11 from=100meg to=3g
+
+* curves for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata ac.txt sdd21 sdd11
 .endc
 .end

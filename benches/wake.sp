@@ -2,7 +2,7 @@ ALG Shunt VGA wake-up from power-down with the sequencer
 .include ../circuits/algshuntvga.spice
 .include sequencer_cosim.spice
 .include load.inc
-.include balun.inc
+.include coupled_source.inc
 .param gain_code=3
 .param tone_amplitude=10m
 
@@ -31,7 +31,8 @@ xdut inp inn outp outn g1 g0 bias_on boost clamp iref vdd vddl 0 algshuntvga
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-save all @q.xdut.xin.xq1a.qnpn13g2[ic] @q.xdut.xgain.xq1.qnpn13g2[ic] @q.xdut.xout.xq1.qnpn13g2[ic]
+save outp outn pd ready vdd#branch xdut.c1n xdut.c2n xdut.xin.tail xdut.xgain.e1 xdut.xout.coll
++ @q.xdut.xin.xq1a.qnpn13g2[ic] @q.xdut.xgain.xq1.qnpn13g2[ic] @q.xdut.xout.xq1.qnpn13g2[ic]
 tran 5p 200n 0 10p
 let vod = v(outp)-v(outn)
 let idd = -i(vdd)

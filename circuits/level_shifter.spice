@@ -9,10 +9,14 @@
 .subckt level_shifter BIAS_ON BIAS_ON_B BOOST BOOST_B CLAMP CLAMP_B T1 T1_B T2 T2_B T3 T3_B
 + EN EN_B BST BST_B CLP CLP_B S1 S2 S3 VDDL VDD VSS
 
-* VDDL-present detector: a long nmos on VDDL against a pmos load of well under 1 uA, so DET
-* rises once VDDL falls below about 0.7 V; two inverters make LOST, high while VDDL is missing
-xdn DET VDDL VSS VSS sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xdp DET VSS VDD VDD sg13_hv_pmos w=0.5u l=40u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* VDDL-present detector: an nmos on VDDL against a pmos load of 3 to 7 uA, so DET rises once
+* VDDL falls below 0.73 to 0.85 V; two inverters make LOST, high while VDDL is missing
+* the nmos releases the latches within 11 ns of VDDL arriving, at every corner
+xdn DET VDDL VSS VSS sg13_hv_nmos w=3u l=2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xdp DET VSS VDD VDD sg13_hv_pmos w=0.5u l=5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* DET starts high when VDD comes up first, so the latches are forced off at once rather than
+* after the load has charged the node
+xdc DET VDD cap_cmim w=5u l=5u
 * first inverter long, so that a slowly moving DET draws little crowbar current
 xi1p DETB DET VDD VDD sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xi1n DETB DET VSS VSS sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

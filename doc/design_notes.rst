@@ -10,8 +10,17 @@ Benches and measurement
 
 Input balun with the wrong sign
    The first ac run showed S11 of +15 dB. The current-controlled source that closes the ideal
-   1:1 balun fed the source current back with the wrong sign, so the port looked active. The
-   gain of that source is now -1, and S11 at typical is -18 dB or lower at every code.
+   1:1 balun fed the source current back with the wrong sign, so the port looked active. With
+   the sign corrected, S11 at typical is -18 dB or lower at every code.
+
+Balun that passed common-mode current to the source
+   With coupling capacitors in the wake benches, the output showed a differential step of
+   -116 mV when the clamp released at ss_hot, decaying over 100 ns, and the VDD-first wake-up
+   read 105 ns. The balun's primary took the current of the positive secondary alone, so the
+   capacitors' common-mode charging current appeared as a differential signal at the source.
+   The primary now takes half of each secondary current, which is the differential current
+   only. Gain, S11 and noise at typical did not move; the spread of the mismatch gain fell
+   from 0.51 dB to 0.39 dB.
 
 Bandwidth measure failing at the low codes
    At codes 0 to 2 the response rises slightly towards 3 GHz and never falls 3 dB below its low
@@ -36,11 +45,10 @@ Co-simulation time step
    every bench.
 
 Co-simulated flip-flops unknown until reset
-   Icarus starts every flip-flop unknown, and the bridges map unknown to mid-rail, so the level
-   shifter saw 0.6 V inputs. The sequencer's reset is PD, which the macro requires high while
-   the supplies come up, so every transient bench starts with PD high. The co-simulation
-   wrapper adds a 10 ps PD pulse at time zero so that the digital side starts from reset even
-   when a bench begins with PD already low.
+   Icarus starts every flip-flop unknown, and d_cosim sets the inputs before the processes of
+   the RTL have started, so a PD already high at time zero never reset the flip-flops and the
+   bridges drove mid-rail into the level shifter. The co-simulation wrapper holds PD low on the
+   digital side for the first 10 ps, so that PD rises there and resets the sequencer.
 
 Gain stage
 ----------
@@ -64,6 +72,16 @@ Low codes peaking towards 3 GHz
    error from 100 MHz to 3 GHz fell from 4.6 dB to 1.35 dB at typical. It still misses the
    project's 1 dB row, and the remaining rise comes mainly from the tail drain capacitance.
 
+First step too small at ss_hot
+   At ss_hot the step from code 0 to code 1 was 4.98 dB at 1 GHz and 5.18 dB at 100 MHz, a
+   1.02 dB error against the 1 dB row, while the other corners were within 0.2 dB. The tails
+   run with about 0.7 V of overdrive at ss_hot and only 0.78 V across them, so their output
+   resistance, which sits across the fixed branch at code 0, falls. Tails of twice the length
+   or twice the width moved the step by only 0.1 to 0.2 dB and added emitter capacitance. The
+   fixed branch was raised by about 10 %, which centres the steps over the corners: the worst
+   error is now 0.72 dB at ss_hot and 0.50 dB at ff_cold, and the wide-band error at typical
+   fell to 1.15 dB.
+
 Gain-stage VCE in overload
    With the whole gain-stage current steered to one side, the follower's VCE reached 1.58 V.
    A 30 ohm common-mode resistor now feeds the gain stage's load rail, and the follower
@@ -80,5 +98,78 @@ Reference switch out of compliance
 
 Level shifter lost with the scratch area
    The first cut of the level shifter lived in a scratch folder and was lost with the machine.
-   It was drawn again from its description, and its delays and detector threshold were
-   measured on their own at every corner before it went back into the chain.
+   It was written again, and its delays and detector threshold were measured on their own at
+   every corner before it went back into the chain.
+
+Slow level-shifter edges
+   With latch pmos of 1 um by 0.8 um the shifter took 1.6 to 3.7 ns, most of it in the latch's
+   rising node. Latch nmos of 16 um and pmos of 2 um by 0.45 um still win at 1.08 V of VDDL at
+   ss_cold, and the outputs now follow within 0.5 to 1.2 ns, except EN_B into its 3 pF of
+   headers, which takes 1.3 ns at typical and 1.8 ns at ss_hot.
+
+Detector too slow when VDD comes up first
+   In the first run of the supply-order bench, with VDD up 30 ns before VDDL, VDD drew 231 uA:
+   the detector node started at 0 V and its 0.5 uA load took tens of nanoseconds to raise it,
+   so the latches came up at random and the bias distributor turned on. A cap_cmim from the
+   detector node to VDD now lifts it with VDD. With that capacitor alone, the weak detector
+   nmos then took up to 126 ns (ss_cold) to release the latches once VDDL arrived, and the
+   VDD-first wake-up read 113 ns at ss_hot. The detector nmos and its load were made stronger
+   (3 to 7 uA), with a 37 fF capacitor. A standalone run of the shifter at every corner shows
+   LOST high from the end of a 10 ns VDD ramp, EN below 0.41 V throughout, 40 nA from VDD
+   while VDDL is missing, release within 1.8 ns (ff_cold) to 11 ns (ss_cold) of VDDL arriving,
+   and a detector threshold of 0.73 V (ss_hot) to 0.85 V (ss_cold).
+
+Coupling capacitors at the inputs
+   The inputs sit at 0 V in power-down, and a source with coupling capacitors must recharge
+   them through the input stage on wake-up. A copy of the wake bench with 100 pF per pin woke
+   in 58 ns at typical, the same as without, and with 300 pF in 108 ns. The README limits the
+   common-mode capacitance to 100 pF per pin, and the wake benches now drive the inputs through
+   100 pF.
+
+Crossings of the ranges
+-----------------------
+
+The chain's shortest benches (ac without mismatch samples, steps, noise, stab and op) were run
+once outside CI on the schematic, with ``signoff sim`` on a scratch configuration that adds three
+corners to the locked four. The slow and cold crossing is the locked ss_cold corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Conditions
+     - Gain, code 11
+     - Worst S11
+     - Step error
+     - NF
+     - mu_min
+     - VCE max
+   * - ff_hot_low
+     - ff, 100 C, VDD 2.375 V, VDDL 1.08 V, passives and hbt bcs
+     - 19.71 dB
+     - -18.5 dB
+     - 0.34 dB
+     - 3.61 dB
+     - 1.46
+     - 1.36 V
+   * - ss_passives_fast
+     - ss, 27 C, VDD 2.375 V, VDDL 1.08 V, passives bcs, hbt wcs
+     - 17.91 dB
+     - -17.0 dB
+     - 0.07 dB
+     - 3.74 dB
+     - 1.63
+     - 1.31 V
+   * - ff_passives_slow
+     - ff, 27 C, VDD 2.625 V, VDDL 1.32 V, passives wcs, hbt bcs
+     - 24.00 dB
+     - -19.0 dB
+     - 0.27 dB
+     - 2.55 dB
+     - 1.41
+     - 1.48 V
+
+At ss_passives_fast the gain at code 11 is 0.09 dB short of 18 dB. The low resistors cut the
+input stage's loop gain, and the 2/gm of the gain stage does not scale with them. Raising the
+loads would push the follower's VCE towards 1.5 V at ff_passives_slow, which already reads
+1.48 V, so the case is listed as pending rather than traded against headroom here.

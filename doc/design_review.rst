@@ -57,8 +57,8 @@ First review
      - high
      - A VDDL-present detector in the VDD domain forces every shifter output to the
        power-down state below about 0.7 V of VDDL (``level_shifter``).
-     - rows pd_current and pd_base, each over a second phase at VDDL = 0 V. The VDD-first ramp
-       run outside CI is not recorded yet and is listed as pending.
+     - rows pd_current and pd_base, each over a second phase at VDDL = 0 V, and own row
+       wake_vdd_first, whose bench holds VDD up for 20 ns before VDDL arrives
    * - 6
      - With one Nx = 8 device per side the noise figure is about 4 dB at typical and 4.8 dB at
        ss_hot, because the budget left out the RF share at finite loop gain.
@@ -104,12 +104,18 @@ Second review
    * - 3
      - With PD low while a supply arrives, the sequencer is never reset, so READY can be high
        while the bias is still settling.
-     - Rule added: PD must be high until VDD and VDDL are both in range, and again after either
-       is lost (README, Pins). The wake bench with both supply orders is not built yet.
-     - listed as pending
+     - Held, and resolved by a rule: PD must be high until VDD and VDDL are both in range, and
+       raised again after either is lost (README, Pins). The VDDL-present detector holds the
+       macro off while VDDL is missing.
+     - own rows wake_vdd_first and wake_vddl_first (benches of the same names): each supply
+       first by 20 ns, PD high during the ramps, with the transistor-level sequencer and CLK
+       running
    * - 4
      - Coupling capacitors at the inputs are discharged in power-down and charge through about
        620 ohm on wake-up, which can stretch wake-up well past 100 ns.
-     - Still open. The README gives the largest common-mode capacitance allowed at each input.
-       The wake bench does not drive the macro through that capacitance yet.
-     - listed as pending
+     - Held for large capacitors. The README limits the common-mode capacitance to 100 pF per
+       input pin, which by hand calculation costs 0.1 dB at 100 MHz. With 100 pF it woke in
+       58 ns at typical; with 300 pF, in 108 ns (a copy of the wake bench, schematic, outside
+       CI).
+     - rows wake_up and function, and own rows wake_vdd_first and wake_vddl_first: every wake
+       bench drives the inputs through 100 pF per pin, discharged at the start

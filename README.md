@@ -77,11 +77,16 @@ ramp the sequencer can start in any state and READY can rise before the bias has
 
 In power-down every npn13G2 base is pulled to VSS, so the input pins sit at 0 V. A source that
 floats in common mode through coupling capacitors must recharge them through the input stage,
-about 620 Ω per side, when the macro wakes. The wake-up time of the results table holds for a
-common-mode capacitance of at most CM_LIMIT on each input pin, coupling capacitors included.
+about 620 Ω per side, when the macro wakes. The common-mode capacitance on each input pin,
+coupling capacitors included, must not exceed 100 pF. The wake benches drive the inputs through
+100 pF per pin, discharged at the start. A copy of the wake bench with 300 pF, run once at
+typical on the schematic outside CI, took 108 ns to wake. A
+100 pF coupling capacitor costs 0.1 dB at 100 MHz between 100 Ω differential terminations
+(by hand calculation).
 
-While VDDL is below about 0.7 V, a detector in the VDD domain holds the macro in power-down
-whatever its control latches held before.
+While VDDL is below 0.73 to 0.85 V (over the corners), a detector in the VDD domain holds the
+macro in power-down whatever its control latches held before. It releases within 11 ns of
+VDDL arriving.
 
 ## Design
 
