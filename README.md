@@ -32,13 +32,34 @@ optimum is measured with the wide-band frequency-variation method (Hu and Sang).
 
 ## Results
 
-Every figure below comes from the schematic (hand-written SPICE with junction areas and
-estimated wire loads, the sequencer synthesised to kit cells or run in Icarus through
-d_cosim). None comes from an extracted layout or from the model, neither of which exists yet.
-Each was printed by `signoff sim signoff/algshuntvga.toml BENCH --corner CORNER` on the
-committed sources; the worst corner is given where a row runs at several.
+| Row | Limit | Typical (tt) | Worst | At |
+|---|---|---|---|---|
+| Gain at code 11, \|Sdd21\| into 100 Ω | ≥ 18 dB | 21.1 dB | 19.6 dB | ss_hot |
+| −3 dB bandwidth at code 11 | ≥ 3 GHz | 10.5 GHz | 8.9 GHz | ss_hot |
+| Worst S11, 100 MHz to 3 GHz, every code | ≤ −10 dB | −18.1 dB | −14.4 dB | ss_hot |
+| Gain step error at 1 GHz | ≤ 1 dB | 0.20 dB | 0.72 dB | ss_hot |
+| Gain step error, 100 MHz to 3 GHz (own row) | ≤ 1 dB | 1.15 dB | 2.01 dB | ss_hot, **missed** |
+| Noise figure at 1 GHz, code 11 | ≤ 6 dB | 3.05 dB | 3.97 dB | ss_hot |
+| \|Γopt − S11*\| at 1 GHz (stretch) | ≤ 0.2 | 0.138 | | tt only |
+| Lowest μ, 10 MHz to 50 GHz | ≥ 1 | 1.51 | 1.40 | ff_cold |
+| Highest VCE of a biased npn13G2 | ≤ 1.5 V | 1.41 V | 1.42 V | ss_hot |
+| Tone gain after READY, whole chain | ≥ 18 dB | 21.4 dB | 19.9 dB | ss_hot |
+| Wake-up, PD falling to tone within 1 dB | ≤ 100 ns | 58 ns | 59 ns | ss_hot, ss_cold |
+| Wake-up after VDD first / VDDL first (own rows) | ≤ 100 ns | 58 / 58 ns | 59 / 59 ns | ss_hot, ss_cold |
+| Power-down current, VDD + VDDL + IREF | ≤ 20 µA | | 8.3 µA | ff_cold, 100 C |
+| Highest base voltage in power-down, 1 µA forced | ≤ 0.1 V | 4.0 mV | 5.7 mV | ss_hot |
+| Active power | ≤ 90 mW | 60.5 mW | | tt only |
+| Gain at code 11 over 30 mismatch samples | ≥ 18 dB | 20.5 dB (lowest) | | tt only |
+| Output offset, sigma of 30 samples (reported) | | 21.8 mV | | tt only |
+| Output 1 dB compression (stretch) | ≥ 0.6 Vppd | 0.95 Vppd | 0.82 Vppd | ss_cold |
 
-RESULTS_TABLE
+Every figure comes from one run of `signoff run signoff/algshuntvga.toml` on the schematic:
+the hand-written SPICE blocks with junction areas and estimated wire loads, the sequencer
+synthesised to kit cells (or run in Icarus through d_cosim in the wake bench). None comes from
+an extracted layout or from the model, neither of which exists yet. [doc/results.md](doc/results.md)
+gives every row at every corner, and [doc/datasheet.md](doc/datasheet.md) the curves. The run
+ends in SIGNOFF OPEN: the model, the logic benches and the sequencer's flow are not built yet,
+and the wide-band step row is missed. `signoff/pending` lists each of them.
 
 ## Use
 
