@@ -30,7 +30,7 @@ vsig src 0 sin(0 10m 1g)
 rsource src p 100
 
 xsequencer clock pd bias_on boost clamp ready vddl 0 sequencer
-xdut inp inn outp outn g1 g0 bias_on boost clamp iref vdd vddl 0 algshuntvga
+xdut pinp pinn outp outn g1 g0 bias_on boost clamp iref vdd vddl 0 algshuntvga
 
 .control
 set wr_singlescale
