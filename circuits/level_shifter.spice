@@ -1,10 +1,28 @@
 * level_shifter: VDDL-domain controls to VDD-domain gate drive, with a VDDL-present detector
 *
 * Each control is a cross-coupled sg13_hv pair pulled down from VDDL by its true and complement
-* inputs, then buffered by two VDD-domain inverters. Such a latch keeps its last state when VDDL
-* is lost, so a detector forces every latch to the power-down state while VDDL is below about
-* 0.7 V: EN, BST and S1..S3 low, EN_B, BST_B and CLP high, CLP_B low (amplifier off, clamp on).
-* Latch X follows the true input and Y its complement; an output is X or Y through two inverters.
+* inputs, then buffered by VDD-domain inverters. Such a latch keeps its last state when VDDL is
+* lost, so a detector forces every latch to the power-down state while VDDL is missing:
+* EN, BST and S1..S3 low, EN_B, BST_B and CLP high, CLP_B low (amplifier off, clamp on).
+
+* latch: X follows IN and Y its complement, X is forced low while LOST is high
+* nmos wide, so that they beat the pmos with 1.08 V of VDDL at ss_cold
+* pmos a quarter as strong as the nmos at 1.08 V of VDDL
+.subckt shift_latch IN IN_B X Y LOST VDD VSS
+xna Y IN VSS VSS sg13_hv_nmos w=16u l=0.45u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+xnb X IN_B VSS VSS sg13_hv_nmos w=16u l=0.45u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+xpa Y X VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpb X Y VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xforce X LOST VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+.ends shift_latch
+
+* two inverters for a load of about 0.1 pF
+.subckt shift_buffer IN OUT VDD VSS
+x1p MID IN VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+x1n MID IN VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+x2p OUT MID VDD VDD sg13_hv_pmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+x2n OUT MID VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+.ends shift_buffer
 
 .subckt level_shifter BIAS_ON BIAS_ON_B BOOST BOOST_B CLAMP CLAMP_B T1 T1_B T2 T2_B T3 T3_B
 + EN EN_B BST BST_B CLP CLP_B S1 S2 S3 VDDL VDD VSS
@@ -24,23 +42,17 @@ xi1n DETB DET VSS VSS sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=
 xi2p LOST DETB VDD VDD sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xi2n LOST DETB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* --- bias_on to EN (about 0.3 pF) and EN_B (the four load-rail headers, about 3 pF)
-* latch nmos wide: they must beat the pmos with 1.08 V of VDDL at ss_cold
-xon1 YON BIAS_ON VSS VSS sg13_hv_nmos w=16u l=0.45u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
-xon2 XON BIAS_ON_B VSS VSS sg13_hv_nmos w=16u l=0.45u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
-* latch pmos a quarter as strong as the nmos at 1.08 V of VDDL
-xop1 YON XON VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xop2 XON YON VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* bias_on to EN (about 0.3 pF) and EN_B (the four load-rail headers, about 3 pF)
 * forced low without VDDL: EN low, amplifier off
-xof XON LOST VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* EN from Y through three inverters, about 0.3 pF
+xon BIAS_ON BIAS_ON_B XON YON LOST VDD VSS shift_latch
+* EN from Y through three inverters
 xen1p ZEN1 YON VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xen1n ZEN1 YON VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xen2p ZEN2 ZEN1 VDD VDD sg13_hv_pmos w=6u l=0.45u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xen2n ZEN2 ZEN1 VSS VSS sg13_hv_nmos w=3u l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xen3p EN ZEN2 VDD VDD sg13_hv_pmos w=16u l=0.45u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 xen3n EN ZEN2 VSS VSS sg13_hv_nmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-* EN_B from X through three inverters, into the four headers of about 3 pF
+* EN_B from X through three inverters
 * (1.3 ns at typical, 1.8 ns at ss_hot, set by the latch's rising node)
 xenb1p ZENB1 XON VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xenb1n ZENB1 XON VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -49,74 +61,33 @@ xenb2n ZENB2 ZENB1 VSS VSS sg13_hv_nmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=1
 xenb3p EN_B ZENB2 VDD VDD sg13_hv_pmos w=120u l=0.45u ng=12 as=25.8p ad=22.8p ps=145.2u pd=124.6u
 xenb3n EN_B ZENB2 VSS VSS sg13_hv_nmos w=60u l=0.45u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u
 
-* --- boost to BST and BST_B, each one 10 um switch gate
-xbo1 YBO BOOST VSS VSS sg13_hv_nmos w=16u l=0.45u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
-xbo2 XBO BOOST_B VSS VSS sg13_hv_nmos w=16u l=0.45u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
-xbp1 YBO XBO VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xbp2 XBO YBO VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* boost to BST and BST_B, each one 10 um switch gate
 * forced low without VDDL: no boost
-xbf XBO LOST VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xbs1p ZBS XBO VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xbs1n ZBS XBO VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xbs2p BST ZBS VDD VDD sg13_hv_pmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xbs2n BST ZBS VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xbb1p ZBSB YBO VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xbb1n ZBSB YBO VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xbb2p BST_B ZBSB VDD VDD sg13_hv_pmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xbb2n BST_B ZBSB VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xbo BOOST BOOST_B XBO YBO LOST VDD VSS shift_latch
+xbst XBO BST VDD VSS shift_buffer
+xbstb YBO BST_B VDD VSS shift_buffer
 
-* --- clamp to CLP and CLP_B (CLP_B is the 40 um clamp pmos gate)
-xcl1 YCL CLAMP VSS VSS sg13_hv_nmos w=16u l=0.45u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
-xcl2 XCL CLAMP_B VSS VSS sg13_hv_nmos w=16u l=0.45u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
-xcp1 YCL XCL VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xcp2 XCL YCL VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* forced high without VDDL: clamp on
-xcf YCL LOST VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xcc1p ZCL XCL VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xcc1n ZCL XCL VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xcc2p CLP ZCL VDD VDD sg13_hv_pmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xcc2n CLP ZCL VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xcb1p ZCLB YCL VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xcb1n ZCLB YCL VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xcb2p CLP_B ZCLB VDD VDD sg13_hv_pmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xcb2n CLP_B ZCLB VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* clamp to CLP and CLP_B (CLP_B is the 40 um clamp pmos gate)
+* latch turned round, so that it is forced high without VDDL: clamp on
+xcl CLAMP_B CLAMP YCL XCL LOST VDD VSS shift_latch
+xclp XCL CLP VDD VSS shift_buffer
+xclpb YCL CLP_B VDD VSS shift_buffer
 
-* --- thermometer bits to the degeneration switch gates S1..S3 (at most 37 um, about 0.1 pF)
+* thermometer bits to the degeneration switch gates S1..S3 (at most 37 um, about 0.1 pF)
 * forced low without VDDL; the complement node drives a dummy inverter so that both latch
 * nodes carry the same load
-xt11 YT1 T1 VSS VSS sg13_hv_nmos w=16u l=0.45u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
-xt12 XT1 T1_B VSS VSS sg13_hv_nmos w=16u l=0.45u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
-xt1p1 YT1 XT1 VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xt1p2 XT1 YT1 VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xt1f XT1 LOST VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xt1d1p ZT1 XT1 VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xt1d1n ZT1 XT1 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xt1d2p S1 ZT1 VDD VDD sg13_hv_pmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xt1d2n S1 ZT1 VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xt1 T1 T1_B XT1 YT1 LOST VDD VSS shift_latch
+xs1 XT1 S1 VDD VSS shift_buffer
 xt1ep DT1 YT1 VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xt1en DT1 YT1 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-xt21 YT2 T2 VSS VSS sg13_hv_nmos w=16u l=0.45u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
-xt22 XT2 T2_B VSS VSS sg13_hv_nmos w=16u l=0.45u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
-xt2p1 YT2 XT2 VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xt2p2 XT2 YT2 VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xt2f XT2 LOST VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xt2d1p ZT2 XT2 VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xt2d1n ZT2 XT2 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xt2d2p S2 ZT2 VDD VDD sg13_hv_pmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xt2d2n S2 ZT2 VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xt2 T2 T2_B XT2 YT2 LOST VDD VSS shift_latch
+xs2 XT2 S2 VDD VSS shift_buffer
 xt2ep DT2 YT2 VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xt2en DT2 YT2 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-xt31 YT3 T3 VSS VSS sg13_hv_nmos w=16u l=0.45u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
-xt32 XT3 T3_B VSS VSS sg13_hv_nmos w=16u l=0.45u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
-xt3p1 YT3 XT3 VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xt3p2 XT3 YT3 VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xt3f XT3 LOST VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xt3d1p ZT3 XT3 VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xt3d1n ZT3 XT3 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xt3d2p S3 ZT3 VDD VDD sg13_hv_pmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xt3d2n S3 ZT3 VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xt3 T3 T3_B XT3 YT3 LOST VDD VSS shift_latch
+xs3 XT3 S3 VDD VSS shift_buffer
 xt3ep DT3 YT3 VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xt3en DT3 YT3 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
