@@ -19,10 +19,10 @@ xcl CL CLAMP VDDL VSS sg13g2_buf_1
 xclb CL_B CLAMP VDDL VSS sg13g2_inv_1
 
 xshift ON ON_B BO BO_B CL CL_B T1 T1_B T2 T2_B T3 T3_B EN EN_B BST BST_B CLP CLP_B S1 S2 S3 VDDL VDD VSS level_shifter
-xbias IREF NBIAS EN EN_B BST BST_B VDD VSS bias_distributor
-xin INP INN C1P C1N NBIAS EN_B VDD VSS input_stage
-xgain C1P C1N C2P C2N S1 S2 S3 EN NBIAS EN_B VDD VSS gain_stage
-xout C2P C2N OUTP OUTN CLP_B NBIAS EN_B VDD VSS output_buffer
+xbias IREF BIAS EN EN_B BST BST_B VDD VSS bias_distributor
+xin INP INN C1P C1N BIAS EN_B VDD VSS input_stage
+xgain C1P C1N C2P C2N S1 S2 S3 EN BIAS EN_B VDD VSS gain_stage
+xout C2P C2N OUTP OUTN CLP_B BIAS EN_B VDD VSS output_buffer
 
 * estimated wire load between blocks
 cw1 C1P VSS 10f
@@ -31,7 +31,7 @@ cw3 C2P VSS 10f
 cw4 C2N VSS 10f
 cw5 OUTP VSS 20f
 cw6 OUTN VSS 20f
-cw7 NBIAS VSS 100f
+cw7 BIAS VSS 100f
 cw8 EN_B VSS 100f
 cw9 EN VSS 50f
 cw10 INP VSS 20f

@@ -1,6 +1,6 @@
-* bias_distributor: reference mirrors, power-down switches and boost
+* bias_distributor: reference legs, npn base line for every tail, power-down switches and boost
 
-.subckt bias_distributor IREF NBIAS EN EN_B BST BST_B VDD VSS
+.subckt bias_distributor IREF BIAS EN EN_B BST BST_B VDD VSS
 
 * reference input
 * in power-down the series switch opens and the pmos ties IREF to VDD, so the source
@@ -10,32 +10,43 @@ xswn IREF EN NREF VSS sg13_hv_nmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=20.68u 
 xswp IREF EN_B NREF VDD sg13_hv_pmos w=20u l=0.45u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 xtie IREF EN VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* master diode, one unit of 100 uA, a few fF so that it settles in well under 1 ns
-xd0 NREF NREF VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* master diode and its copy, source-degenerated against their unequal VDS
+xd0 NREF NREF E0 VSS sg13_hv_nmos w=40u l=1u ng=4 as=7.6p ad=6.8p ps=47.04u pd=41.36u
+xr0 E0 VSS VSS rppd w=1u l=7.4u
+xm1 VM NREF E1 VSS sg13_hv_nmos w=40u l=1u ng=4 as=7.6p ad=6.8p ps=47.04u pd=41.36u
+xr1 E1 VSS VSS rppd w=1u l=7.4u
 
-* turned up to a pmos line
-xm1 VP NREF VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xpd VP VP VDD VDD sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* pmos line
+* the lower drop holds the copy's VCE near 1 V at the highest supply, the upper one brings the
+* diode's own VSD down to that of its 5x copy below
+xpd PD0 VP VDD VDD sg13_hv_pmos w=80u l=1u ng=8 as=15.2p ad=13.6p ps=94.08u pd=82.72u
+xru PD0 VP VSS rppd w=1u l=11.3u
+xrl VP VM VSS rppd w=1u l=11.3u
 
-* gate line, one unit into its own diode
-xp1 NBIAS VP VDD VDD sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xd1 NBIAS NBIAS VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* reference leg, five units of IREF into an npn13G2 of one emitter with one unit of degeneration
+* every tail copies this leg at the same emitter current density and resistor drop; the diode
+* above holds its collector at the base line, so its VCE and heating match the tails'
+xp1 Y VP VDD VDD sg13_hv_pmos w=400u l=1u ng=40 as=68p ad=68p ps=427.2u pd=427.2u
+xdy Y Y X VSS npn13G2 Nx=2
+xqr X BIAS EREF VSS npn13G2 Nx=1
+xrr EREF VSS VSS rppd w=1u l=0.89u
 
-* boost, ten units of current into a diode ten units wide
-* the line aims at its final voltage eleven times faster and cannot overshoot
-xpb PB VP VDD VDD sg13_hv_pmos w=40u l=0.5u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u
-xbs PB BST_B NBIAS VDD sg13_hv_pmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xbd BD NBIAS VSS VSS sg13_hv_nmos w=20u l=0.45u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u
-xbn BD BST NBIAS VSS sg13_hv_nmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* helper supplies the tails' base current
+* its collector resistor keeps its VCE under 1.5 V at the highest supply
+xqh HC Y BIAS VSS npn13G2 Nx=1
+xrh VDD HC VSS rppd w=1u l=5.5u
+xrb BIAS VSS VSS rppd w=1u l=13u
 
 * power-down, lines to their off rails
 xoff1 NREF EN_B VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xoff2 NBIAS EN_B VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xoff2 BIAS EN_B VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xoff3 VP EN VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xoff4 Y EN_B VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * estimated wire load
-cw1 NBIAS VSS 50f
+cw1 BIAS VSS 100f
 cw2 VP VSS 10f
 cw3 NREF VSS 5f
 
+.nodeset v(xdy.t)=0 v(xqr.t)=0 v(xqh.t)=0
 .ends bias_distributor

@@ -1,30 +1,29 @@
 * gain_stage: npn13G2 pair with thermometer-switched emitter degeneration
 
-.subckt gain_stage INP INN OUTP OUTN S1 S2 S3 EN NBIAS EN_B VDD VSS
+.subckt gain_stage INP INN OUTP OUTN S1 S2 S3 EN BIAS EN_B VDD VSS
 
 * pair, 3 mA a side
 xq1 OUTN INP E1 VSS npn13G2 Nx=4
 xq2 OUTP INN E2 VSS npn13G2 Nx=4
 
 * loads, 150 ohm
-xrl1 RAIL OUTN VSS rppd w=2u l=0.9u
-xrl2 RAIL OUTP VSS rppd w=2u l=0.9u
+xrl1 RAIL OUTN VSS rppd w=8u l=4.4u
+xrl2 RAIL OUTP VSS rppd w=8u l=4.4u
 
 * common-mode drop, 30 ohm at 6 mA
 * keeps an npn that an overload turns off below 1.5 V, with its collector at the rail
-xrcm SWITCHED RAIL VSS rppd w=10u l=0.89u
+xrcm SWITCHED RAIL VSS rppd w=20u l=0.885u
 
 * header
 xhdr1 SWITCHED EN_B VDD VDD sg13_hv_pmos w=300u l=0.45u ng=30 as=60p ad=57p ps=332u pd=311.4u
 xhdr2 SWITCHED EN_B VDD VDD sg13_hv_pmos w=300u l=0.45u ng=30 as=60p ad=57p ps=332u pd=311.4u
 
-* tails, 30 units of 100 uA a side
-xt1 E1 NBIAS VSS VSS sg13_hv_nmos w=20u l=0.45u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u
-xt2 E1 NBIAS VSS VSS sg13_hv_nmos w=20u l=0.45u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u
-xt3 E1 NBIAS VSS VSS sg13_hv_nmos w=20u l=0.45u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u
-xt4 E2 NBIAS VSS VSS sg13_hv_nmos w=20u l=0.45u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u
-xt5 E2 NBIAS VSS VSS sg13_hv_nmos w=20u l=0.45u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u
-xt6 E2 NBIAS VSS VSS sg13_hv_nmos w=20u l=0.45u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u
+* tails, 30 units of IREF a side, each a copy of the reference leg with six emitters
+* a few fF of collector on each emitter, where an nmos tail put about 100 fF
+xt1 E1 BIAS ET1 VSS npn13G2 Nx=6
+xt2 E2 BIAS ET2 VSS npn13G2 Nx=6
+xre1 ET1 VSS VSS rppd w=6u l=0.89u
+xre2 ET2 VSS VSS rppd w=6u l=0.89u
 
 * degeneration, one branch per thermometer bit
 * half of every branch, the fixed one too, is its switch, so a change of on-resistance scales
@@ -59,4 +58,5 @@ cw3 OUTP VSS 6f
 cw4 OUTN VSS 6f
 cw5 RAIL VSS 10f
 
+.nodeset v(xt1.t)=0 v(xt2.t)=0 v(xq1.t)=0 v(xq2.t)=0
 .ends gain_stage

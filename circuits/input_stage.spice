@@ -1,6 +1,6 @@
 * input_stage: npn13G2 pair with shunt feedback from collector to base
 
-.subckt input_stage INP INN OUTP OUTN NBIAS EN_B VDD VSS
+.subckt input_stage INP INN OUTP OUTN BIAS EN_B VDD VSS
 
 * input pair, two nx=8 devices a side
 * one device's base resistance alone would set the noise figure
@@ -14,24 +14,21 @@ xrf1 OUTN INP VSS rppd w=2u l=3.2u
 xrf2 OUTP INN VSS rppd w=2u l=3.2u
 
 * collector loads, 70 ohm at 3.5 mA
-xrc1 RAIL OUTN VSS rppd w=4u l=1.05u
-xrc2 RAIL OUTP VSS rppd w=4u l=1.05u
+xrc1 RAIL OUTN VSS rppd w=10u l=3.03u
+xrc2 RAIL OUTP VSS rppd w=10u l=3.03u
 
 * common-mode drop, header and 25 ohm lower the collectors by about 0.3 V
-xrcm SWITCHED RAIL VSS rppd w=8u l=1.12u
+xrcm SWITCHED RAIL VSS rppd w=16u l=1.27u
 
 * header, about 14 ohm when on
 xhdr1 SWITCHED EN_B VDD VDD sg13_hv_pmos w=300u l=0.45u ng=30 as=60p ad=57p ps=332u pd=311.4u
 xhdr2 SWITCHED EN_B VDD VDD sg13_hv_pmos w=300u l=0.45u ng=30 as=60p ad=57p ps=332u pd=311.4u
 
-* tail, 70 units of 100 uA on the shared gate line
-xt1 TAIL NBIAS VSS VSS sg13_hv_nmos w=20u l=0.45u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u
-xt2 TAIL NBIAS VSS VSS sg13_hv_nmos w=20u l=0.45u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u
-xt3 TAIL NBIAS VSS VSS sg13_hv_nmos w=20u l=0.45u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u
-xt4 TAIL NBIAS VSS VSS sg13_hv_nmos w=20u l=0.45u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u
-xt5 TAIL NBIAS VSS VSS sg13_hv_nmos w=20u l=0.45u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u
-xt6 TAIL NBIAS VSS VSS sg13_hv_nmos w=20u l=0.45u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u
-xt7 TAIL NBIAS VSS VSS sg13_hv_nmos w=20u l=0.45u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u
+* tail, 70 units of IREF as two copies of the reference leg of seven emitters each
+xt1 TAIL BIAS ET1 VSS npn13G2 Nx=7
+xt2 TAIL BIAS ET2 VSS npn13G2 Nx=7
+xre1 ET1 VSS VSS rppd w=7u l=0.89u
+xre2 ET2 VSS VSS rppd w=7u l=0.89u
 
 * base pull-downs in power-down
 * kept at 1 um so that they add little to the input capacitance
@@ -46,4 +43,5 @@ cw4 OUTN VSS 6f
 cw5 TAIL VSS 5f
 cw6 RAIL VSS 10f
 
+.nodeset v(xt1.t)=0 v(xt2.t)=0 v(xq1a.t)=0 v(xq1b.t)=0 v(xq2a.t)=0 v(xq2b.t)=0
 .ends input_stage

@@ -100,4 +100,5 @@ cw5 BST VSS 10f
 cw6 BST_B VSS 10f
 cw7 CLP_B VSS 10f
 
+.nodeset v(EN)=2.5 v(EN_B)=0 v(BST)=0 v(BST_B)=2.5 v(CLP)=0 v(CLP_B)=2.5
 .ends level_shifter
