@@ -6,14 +6,17 @@ Using Wide-Band Frequency-Variation Method" (IEEE Transactions on Microwave
 Theory and Techniques, 2005), Sections II and IV. The noise temperature of
 the two-port is
 
-    Te(Gs) = Tmin + 4*T0*N*|Gs - Gopt|^2 / ((1 - |Gs|^2) * |1 + Gopt|^2)
+    Te(Gs) = Tmin + 4*N*T0*|Gs - Gopt|^2 / ((1 - |Gs|^2) * (1 - |Gopt|^2))
 
-with T0 = 290 K, N = Rn*Gopt referred to 100 ohm differential. With
-u = 4*T0*N/|1 + Gopt|^2 and g = |Gopt| it is linear in three variables
-once the phase of Gopt is known:
+with T0 = 290 K and N = Rn*Re(Yopt), the product of the noise resistance
+and the optimum source conductance, referred to 100 ohm differential. A
+physical two-port has Tmin <= 4*N*T0. With u = 4*N*T0/(1 - |Gopt|^2) and
+g = |Gopt| it is linear in three variables once the phase of Gopt is known:
 
     Te*(1 - |Gs|^2) = X1 + X2*|Gs|^2 + X3*|Gs|*cos(phase(Gs) - phase(Gopt))
     X1 = Tmin + u*g^2,  X2 = u - Tmin,  X3 = -2*u*g
+
+The noise resistance is Rn = Z0*u*|1 + Gopt|^2 / (4*T0).
 """
 
 import argparse
@@ -24,6 +27,7 @@ from dataclasses import dataclass
 import numpy as np
 
 T0 = 290.0
+Z0 = 100.0
 HEADER = ("freq_hz", "te_k", "gamma_s_re", "gamma_s_im")
 WINDOW_TURNS = 2.0
 MIN_ROWS = 8
@@ -59,6 +63,10 @@ class NoiseParameters:
     @property
     def gamma_opt_deg(self):
         return math.degrees(math.atan2(self.gamma_opt.imag, self.gamma_opt.real))
+
+    @property
+    def rn_ohm(self):
+        return Z0 * self.n * abs(1 + self.gamma_opt) ** 2 / (1 - abs(self.gamma_opt) ** 2)
 
 
 # csv input
@@ -151,17 +159,20 @@ def _with_drift(columns, offset):
 
 
 def fit_opt_phase(freq, te, gamma, at, scale):
-    """Phase of Gopt against frequency, from the sinusoid in the mismatched run."""
+    """Phase of Gopt against frequency, from the sinusoid in the mismatched run beside the matched level."""
+    # the |Gs|^2 term stays in the fit. the ladder's |Gs| moves near its
+    # cut-off, and without that term Gopt was a degree off at 6 GHz on
+    # synthetic data. the matched points keep it apart from the level.
     magnitude = np.abs(gamma)
     offset = (freq - at) / scale
-    design = _with_drift([np.ones_like(freq), magnitude * np.cos(np.angle(gamma)),
+    design = _with_drift([np.ones_like(freq), magnitude ** 2, magnitude * np.cos(np.angle(gamma)),
                           magnitude * np.sin(np.angle(gamma))], offset)
     coef = np.linalg.lstsq(design, te * (1 - magnitude ** 2), rcond=None)[0]
 
     # X3 is negative, so the fitted sinusoid peaks opposite Gopt
     def phase(frequency):
         step = (np.asarray(frequency) - at) / scale
-        return np.arctan2(-(coef[4] + coef[5] * step), -(coef[2] + coef[3] * step))
+        return np.arctan2(-(coef[6] + coef[7] * step), -(coef[4] + coef[5] * step))
 
     return phase
 
@@ -185,7 +196,7 @@ def physical_parameters(x1, x2, x3, phase):
     u = (total + root) / 2
     g = depth / (total + root)
     tmin_k = u - x2
-    four_n_t0 = total + depth * math.cos(phase)
+    four_n_t0 = u * (1 - g * g)
     result = NoiseParameters(tmin_k=tmin_k, n=four_n_t0 / (4 * T0), gamma_opt=complex(g * np.exp(1j * phase)))
 
     broken = []
@@ -196,10 +207,10 @@ def physical_parameters(x1, x2, x3, phase):
     return result, tuple(broken)
 
 
-def _held_at_magnitude(design, target, phase, g):
+def _held_at_magnitude(design, target, g):
     """Best fit inside the bounds for one |Gopt|, as (rss, variables)."""
     # with g fixed the bounds are linear in Tmin and u: 0 <= Tmin <= reach*u
-    reach = 1 + g * g + 2 * g * math.cos(phase)
+    reach = 1 - g * g
     tmin_column = design[:, 0] - design[:, 2]
     u_column = g * g * design[:, 0] + design[:, 2] - 2 * g * design[:, 4]
     slopes = design[:, [1, 3, 5]]
@@ -229,10 +240,10 @@ def _held_at_magnitude(design, target, phase, g):
     return best
 
 
-def _held_fit(design, target, phase):
+def _held_fit(design, target):
     """Least squares under the bounds, scanned over |Gopt| and refined by golden section."""
     grid = np.linspace(0.0, 1 - 1e-6, 201)
-    fits = [_held_at_magnitude(design, target, phase, g) for g in grid]
+    fits = [_held_at_magnitude(design, target, g) for g in grid]
     index = int(np.argmin([fit[0] for fit in fits]))
     low, high = grid[max(index - 1, 0)], grid[min(index + 1, len(grid) - 1)]
     best = fits[index]
@@ -240,7 +251,7 @@ def _held_fit(design, target, phase):
     ratio = (math.sqrt(5) - 1) / 2
     for _ in range(40):
         inner = high - ratio * (high - low), low + ratio * (high - low)
-        trials = [_held_at_magnitude(design, target, phase, g) for g in inner]
+        trials = [_held_at_magnitude(design, target, g) for g in inner]
         if trials[0][0] < trials[1][0]:
             high = inner[1]
         else:
@@ -277,13 +288,15 @@ def extract(matched, mismatched, at, turns=WINDOW_TURNS):
     # sinusoid itself when only two periods are seen.
     scale = (window.freq[-1] - window.freq[0]) / 2
 
-    # phase of gopt
-    opt_phase = fit_opt_phase(window.freq, window.te, window.gamma, at, scale)
-
-    # level, depth and swing with the phase fixed
     freq = np.concatenate((window.freq, level.freq))
     gamma = np.concatenate((window.gamma, level.gamma))
-    target = np.concatenate((window.te, level.te)) * (1 - np.abs(gamma) ** 2)
+    te = np.concatenate((window.te, level.te))
+
+    # phase of gopt
+    opt_phase = fit_opt_phase(freq, te, gamma, at, scale)
+
+    # level, depth and swing with the phase fixed
+    target = te * (1 - np.abs(gamma) ** 2)
     swing = np.abs(gamma) * np.cos(np.angle(gamma) - opt_phase(freq))
     design = _with_drift([np.ones_like(freq), np.abs(gamma) ** 2, swing], (freq - at) / scale)
     free, residue = np.linalg.lstsq(design, target, rcond=None)[:2]
@@ -296,7 +309,7 @@ def extract(matched, mismatched, at, turns=WINDOW_TURNS):
 
     # bounds: a fit that rests on a bound is kept only when it matches the
     # data about as well as the free fit, otherwise the data break the bound
-    held, held_rss = _held_fit(design, target, phase)
+    held, held_rss = _held_fit(design, target)
     variance = free_rss / (len(target) - design.shape[1])
     kept, _ = physical_parameters(held[0], held[2], held[4], phase)
     if kept is None or held_rss - free_rss > HOLD_LIMIT * variance:
@@ -334,6 +347,7 @@ def main(argv=None):
     print(f"n = {result.n:.6g}")
     print(f"gamma_opt_mag = {result.gamma_opt_mag:.6g}")
     print(f"gamma_opt_deg = {result.gamma_opt_deg:.6g}")
+    print(f"rn_ohm = {result.rn_ohm:.6g}")
     return 0
 
 

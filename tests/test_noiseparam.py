@@ -56,8 +56,12 @@ def parameters_at(freq, tmin=400.0, n=0.8, mag=0.2, deg=30.0, drift=True):
 
 def temperature(freq, gamma_s, **truth):
     tmin, n, gamma_opt = parameters_at(freq, **truth)
-    excess = 4 * T0 * n * np.abs(gamma_s - gamma_opt) ** 2
-    return tmin + excess / ((1 - np.abs(gamma_s) ** 2) * np.abs(1 + gamma_opt) ** 2)
+    excess = 4 * n * T0 * np.abs(gamma_s - gamma_opt) ** 2
+    return tmin + excess / ((1 - np.abs(gamma_s) ** 2) * (1 - np.abs(gamma_opt) ** 2))
+
+
+def noise_resistance(n, gamma_opt, z_ref=100.0):
+    return z_ref * n * abs(1 + gamma_opt) ** 2 / (1 - abs(gamma_opt) ** 2)
 
 
 def make_sweeps(noise_k=0.0, seed=7, start=0.5e9, stop=6e9, step=10e6, **truth):
@@ -101,7 +105,7 @@ def run(*args):
 
 def parse(stdout):
     lines = stdout.splitlines()
-    assert [line.split(" = ")[0] for line in lines] == ["tmin_k", "n", "gamma_opt_mag", "gamma_opt_deg"]
+    assert [line.split(" = ")[0] for line in lines] == ["tmin_k", "n", "gamma_opt_mag", "gamma_opt_deg", "rn_ohm"]
     return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in lines}
 
 
@@ -151,6 +155,22 @@ def test_command_line_prints_parameters(tmp_path):
     assert figures["n"] == pytest.approx(0.8, rel=N_TOLERANCE)
     assert figures["gamma_opt_mag"] == pytest.approx(0.2, abs=MAG_TOLERANCE)
     assert angle_apart(figures["gamma_opt_deg"], 30.0) < DEG_TOLERANCE
+
+
+@pytest.mark.parametrize("mag, deg", [(0.3, 70.0), (0.3, -70.0), (0.4, 110.0)])
+def test_recovers_n_off_axis(tmp_path, mag, deg):
+    truth = dict(mag=mag, deg=deg)
+    matched, mismatched = write_pair(tmp_path, make_sweeps(noise_k=3.0, seed=5, **truth))
+    process = run(matched, mismatched, "--at", "1e9")
+    assert process.returncode == 0, process.stderr
+    figures = parse(process.stdout)
+    _, n, gamma_opt = parameters_at(1e9, **truth)
+
+    # at 70 degrees rn/100 is 1.42 times n
+    assert figures["n"] == pytest.approx(n, rel=0.02)
+    assert figures["rn_ohm"] == pytest.approx(noise_resistance(n, gamma_opt), rel=0.02)
+    assert figures["gamma_opt_mag"] == pytest.approx(abs(gamma_opt), abs=MAG_TOLERANCE)
+    assert angle_apart(figures["gamma_opt_deg"], math.degrees(np.angle(gamma_opt))) < DEG_TOLERANCE
 
 
 def test_sweep_with_log_spacing():
