@@ -17,11 +17,16 @@ START, STOP, POINTS = 0.5e9, 6e9, 551
 AT = 1e9
 LINE_IMPEDANCE, LINE_DELAY, SECTIONS = 100.0, 0.9e-9, 70
 MISMATCHED_SOURCE = 200.0
+AMPLIFIER = "xdut inp inn outp outn g1 g0 bias_on boost clamp iref vdd vddl 0 algshuntvga\n"
+EXTRACTED = ("tmin_k", "n", "gamma_opt_mag", "gamma_opt_deg", "rn_ohm")
 
 
 def source_network(resistance, line):
     """Source EMF vsig behind its resistor at 290 K, and the LC line when asked, ending at node p."""
-    lines = [f"rsource src n0 {resistance:g} temp=16.85"]
+    # ngspice-45 makes a resistor with an instance temp noisy at temp + tnom
+    # (300.15 K) at any circuit temperature, so -10.15 gives 290 K. source_k
+    # reads it back from every run.
+    lines = [f"rsource src n0 {resistance:g} temp=-10.15"]
     if not line:
         return "\n".join(lines + ["vlink n0 p 0"]) + "\n"
     inductance = LINE_IMPEDANCE * LINE_DELAY / SECTIONS
@@ -39,15 +44,20 @@ def sweep():
     return f"lin {POINTS} {START:g} {STOP:g}"
 
 
-def noise_deck(resistance, line, gain_code):
+def amplifier_header(gain_code):
+    """Corner, cells, supplies, balun and load of the sign-off run."""
     return (preamble("ALG Shunt VGA noise temperature against source reflection",
                      ["benches/static.inc", "benches/balun.inc", "benches/load.inc"])
-            + f".param gain_code={gain_code}\n"
-            + "vsig src 0 dc 0 ac 1\n" + source_network(resistance, line)
-            + "xdut inp inn outp outn g1 g0 bias_on boost clamp iref vdd vddl 0 algshuntvga\n"
+            + f".param gain_code={gain_code}\n")
+
+
+def noise_deck(header, two_port, resistance, line):
+    """The two-port between inp, inn and outp, outn, fed through the balun from the source network."""
+    return (header + "vsig src 0 dc 0 ac 1\n" + source_network(resistance, line) + two_port
             + ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=10\n"
             + f"ac lin 1 {AT:g} {AT:g}\nlet s11 = 2*v(p)-1\nprint real(s11) imag(s11)\n"
-            + f"noise v(outp,outn) vsig {sweep()} 1\nsetplot noise1\nwrdata noise.txt inoise_spectrum\n.endc\n.end\n")
+            + f"noise v(outp,outn) vsig {sweep()} 1\nsetplot noise1\n"
+            + "wrdata noise.txt inoise_spectrum onoise_spectrum onoise_rsource\n.endc\n.end\n")
 
 
 def reflection_deck(resistance, line):
@@ -61,18 +71,29 @@ def read_table(path, columns):
     rows = np.loadtxt(path, skiprows=1, ndmin=2)
     if rows.shape[1] != columns or len(rows) != POINTS:
         raise SimulationError(f"{path}: expected {POINTS} rows of {columns} columns")
+    if not np.all(np.isfinite(rows)):
+        raise SimulationError(f"{path}: holds a NaN or infinite value")
     return rows
 
 
-def measure_case(folder, name, resistance, line, gain_code):
+def source_temperature(noise, resistance):
+    """Noise temperature of rsource at each frequency, from its share of the output noise."""
+    # vsig sits in series with rsource, so onoise/inoise is also the gain of rsource's own noise
+    input_referred = noise[:, 3] * noise[:, 1] / noise[:, 2]
+    return input_referred ** 2 / (4 * BOLTZMANN * resistance)
+
+
+def measure_case(folder, name, resistance, line, header, two_port):
+    """CSV of Te against source reflection, S11 at AT, and the source temperature furthest from T0."""
     case = folder / name
     case.mkdir(exist_ok=True)
-    output = run(noise_deck(resistance, line, gain_code), case, "noise")
-    noise = read_table(case / "noise.txt", 2)
+    output = run(noise_deck(header, two_port, resistance, line), case, "noise")
+    noise = read_table(case / "noise.txt", 4)
     run(reflection_deck(resistance, line), case, "source")
     source = read_table(case / "source.txt", 3)
     if not np.allclose(noise[:, 0], source[:, 0]):
         raise SimulationError("the noise and reflection sweeps differ")
+
     impedance = source[:, 1] + 1j * source[:, 2]
     gamma = (impedance - LINE_IMPEDANCE) / (impedance + LINE_IMPEDANCE)
     factor = noise[:, 1] ** 2 / (4 * BOLTZMANN * T0 * resistance)
@@ -81,33 +102,55 @@ def measure_case(folder, name, resistance, line, gain_code):
         stream.write("freq_hz,te_k,gamma_s_re,gamma_s_im\n")
         for frequency, te, reflection in zip(noise[:, 0], (factor - 1) * T0, gamma):
             stream.write(f"{frequency:.9g},{te:.9g},{reflection.real:.9g},{reflection.imag:.9g}\n")
+
     values = dict(line.split(" = ") for line in output.splitlines() if line.startswith(("real(s11) = ", "imag(s11) = ")))
     if len(values) != 2:
         raise SimulationError(f"{name}: S11 was not printed")
-    return table, complex(float(values["real(s11)"]), float(values["imag(s11)"]))
+    s11 = complex(float(values["real(s11)"]), float(values["imag(s11)"]))
+
+    kelvin = source_temperature(noise, resistance)
+    te_at = float(np.interp(AT, noise[:, 0], (factor - 1) * T0))
+    return table, s11, kelvin[np.argmax(np.abs(kelvin - T0))], te_at
+
+
+def measure(folder, header, two_port):
+    """Noise parameters of the two-port at AT and the figures around them, in print order."""
+    folder = Path(folder)
+    matched, s11, matched_k, te_matched = measure_case(folder, "matched", LINE_IMPEDANCE, False, header, two_port)
+    mismatched, _, mismatched_k, _ = measure_case(folder, "mismatched", MISMATCHED_SOURCE, True, header, two_port)
+
+    done = subprocess.run([sys.executable, str(ROOT / "measure" / "noiseparam.py"), str(matched), str(mismatched),
+                           "--at", f"{AT:g}"], capture_output=True, text=True)
+    sys.stderr.write(done.stderr)
+    if done.returncode != 0:
+        raise SimulationError(f"extractor failed: {done.stderr.strip()}")
+    found = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
+    if tuple(found) != EXTRACTED:
+        raise SimulationError(f"extractor printed {', '.join(found) or 'nothing'}, expected {', '.join(EXTRACTED)}")
+    figures = {name: float(value) for name, value in found.items()}
+
+    # noise figure of the matched source against the minimum, both to T0
+    nf_db = 10 * math.log10(1 + te_matched / T0)
+    nf_min_db = 10 * math.log10(1 + figures["tmin_k"] / T0)
+    optimum = cmath.rect(figures["gamma_opt_mag"], math.radians(figures["gamma_opt_deg"]))
+
+    figures["source_k"] = max(matched_k, mismatched_k, key=lambda kelvin: abs(kelvin - T0))
+    figures["nf_excess_db"] = nf_db - nf_min_db
+    figures["s11_mag"] = abs(s11)
+    figures["s11_deg"] = math.degrees(cmath.phase(s11))
+    figures["gamma_error"] = abs(optimum - s11.conjugate())
+    return figures
 
 
 def main():
     argparse.ArgumentParser(description=__doc__).parse_args()
     try:
-        folder = Path(setting("dir"))
         # the noise parameters are those of the highest code, as the noise figure's
-        gain_code = 3
-        matched, s11 = measure_case(folder, "matched", LINE_IMPEDANCE, False, gain_code)
-        mismatched, _ = measure_case(folder, "mismatched", MISMATCHED_SOURCE, True, gain_code)
+        figures = measure(Path(setting("dir")), amplifier_header(3), AMPLIFIER)
     except (SimulationError, OSError, ValueError) as error:
         sys.exit(f"noiseparam: {error}")
-    done = subprocess.run([sys.executable, str(ROOT / "measure" / "noiseparam.py"), str(matched), str(mismatched), "--at", f"{AT:g}"],
-                          capture_output=True, text=True)
-    sys.stderr.write(done.stderr)
-    if done.returncode != 0:
-        sys.exit(f"noiseparam: extractor failed: {done.stderr.strip()}")
-    found = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
-    optimum = cmath.rect(float(found["gamma_opt_mag"]), math.radians(float(found["gamma_opt_deg"])))
-    print(done.stdout.strip())
-    print(f"s11_mag = {abs(s11):.6g}")
-    print(f"s11_deg = {math.degrees(cmath.phase(s11)):.6g}")
-    print(f"gamma_error = {abs(optimum - s11.conjugate()):.6g}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":
