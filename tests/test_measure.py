@@ -16,6 +16,7 @@ import npn  # noqa: E402
 import op_bench  # noqa: E402
 import p1db  # noqa: E402
 import pdbase_bench  # noqa: E402
+import stress  # noqa: E402
 import tone  # noqa: E402
 import wake  # noqa: E402
 
@@ -33,6 +34,15 @@ def write_wrdata(path, columns):
         stream.write(" ".join(names) + "\n")
         for row in rows:
             stream.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+@pytest.fixture
+def signoff_settings(monkeypatch, tmp_path):
+    for name in ("header", "netlist"):
+        (tmp_path / f"{name}.spice").write_text(f"* {name}\n")
+        monkeypatch.setenv(f"SIGNOFF_{name.upper()}", str(tmp_path / f"{name}.spice"))
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    return tmp_path
 
 
 # tone amplitudes
@@ -210,31 +220,182 @@ def test_p1db_command_line_fails_on_missing_file(tmp_path):
     assert done.returncode != 0
 
 
-# collector-emitter voltages
+# device stress over the tone steps
 
-def test_op_worst_ignores_unbiased_and_picks_highest_in_both_orders():
-    columns = stepped()
-    time = columns["time"]
-    devices = [npn.Transistor("xdut.a", "c1", "b1", "e1"), npn.Transistor("xdut.b", "c2", "b2", "e2"),
-               npn.Transistor("xdut.c", "c3", "b3", "e3")]
-    columns |= {"vce0": np.full_like(time, 0.9), "ic0": np.full_like(time, 1e-3),
-                "vce1": np.full_like(time, 1.2), "ic1": np.full_like(time, 1e-3),
-                "vce2": np.full_like(time, 2.0), "ic2": np.full_like(time, 1e-6)}
-    (vce, path), _ = op_bench.worst(columns, devices)
-    assert (vce, path) == (pytest.approx(1.2), "xdut.b")
-    columns["vce0"], columns["vce1"] = columns["vce1"].copy(), columns["vce0"].copy()
-    (vce, path), _ = op_bench.worst(columns, devices)
-    assert (vce, path) == (pytest.approx(1.2), "xdut.a")
+def tone_steps(outputs, step_time=3e-9):
+    """A 1 GHz tone whose amplitude is outputs[n] over step n."""
+    time = sampled(len(outputs) * step_time)
+    step = np.minimum(np.floor(time / step_time).astype(int), len(outputs) - 1)
+    return {"time": time, "vod": np.asarray(outputs)[step] * np.sin(2 * math.pi * FREQUENCY * time)}
 
 
-def test_op_worst_counts_only_steps_up_to_ten_db_past_compression():
+STEP_INPUTS = 5e-3 * 10 ** (np.arange(61) / 20)
+
+
+def test_stress_window_ends_ten_db_past_a_hard_limit():
+    # gain 10 up to a limit half a dB above step 20: compression at step 21.5, 10 dB past at 31.5
+    outputs = np.minimum(10 * STEP_INPUTS[:41], 10 * STEP_INPUTS[20] * 10 ** (0.5 / 20))
+    stop, compressed, full_scale = op_bench.stress_window(tone_steps(outputs), 41)
+    assert stop == pytest.approx(33 * 3e-9)
+    assert compressed == pytest.approx(2 * 10 * STEP_INPUTS[20] * 10 ** (0.5 / 20), rel=0.01)
+    assert full_scale
+
+
+def test_stress_window_ends_at_full_scale_when_that_is_higher():
+    # gain 10 to step 10, then 0.25 dB per dB: compression at 11.3 steps, full scale (0.3 V) at 32.3
+    outputs = 10 * STEP_INPUTS[:41] * 10 ** (-0.75 * np.maximum(np.arange(41) - 10, 0) / 20)
+    stop, _, full_scale = op_bench.stress_window(tone_steps(outputs), 41)
+    assert stop == pytest.approx(34 * 3e-9)
+    assert full_scale
+
+
+def test_stress_window_below_full_scale_uses_compression_alone():
+    outputs = np.minimum(10 * STEP_INPUTS[:41], 10 * STEP_INPUTS[10] * 10 ** (0.5 / 20))
+    stop, _, full_scale = op_bench.stress_window(tone_steps(outputs), 41)
+    assert stop == pytest.approx(23 * 3e-9)
+    assert not full_scale
+
+
+def test_stress_window_too_few_steps():
+    late = np.minimum(10 * STEP_INPUTS[:41], 10 * STEP_INPUTS[35])
+    with pytest.raises(op_bench.TooFewSteps):
+        op_bench.stress_window(tone_steps(late), 41)
+    with pytest.raises(op_bench.TooFewSteps):
+        op_bench.stress_window(tone_steps(10 * STEP_INPUTS[:41]), 41)
+
+
+def test_stepped_run_steps_on_until_past_compression():
+    # compression at step 36.5 needs 48 steps
+    asked = []
+
+    def simulate(steps):
+        asked.append(steps)
+        return tone_steps(np.minimum(10 * STEP_INPUTS[:steps], 10 * STEP_INPUTS[35] * 10 ** (0.5 / 20)))
+
+    columns, steps, (stop, _, _) = op_bench.stepped_run(simulate)
+    assert asked == [41, 51] and steps == 51
+    assert stop == pytest.approx(48 * 3e-9)
+    assert columns["time"][-1] == pytest.approx(51 * 3e-9)
+
+
+def test_stepped_run_gives_up_after_its_counts():
+    asked = []
+
+    def simulate(steps):
+        asked.append(steps)
+        return tone_steps(10 * STEP_INPUTS[:steps])
+
+    with pytest.raises(op_bench.TooFewSteps):
+        op_bench.stepped_run(simulate)
+    assert asked == list(op_bench.STEP_COUNTS)
+
+
+def test_op_deck_sets_the_step_count(signoff_settings):
+    devices = [npn.Transistor("xdut.a", "c1", "b1", "outp")]
+    loads = [npn.Resistor("xdut.r", 2e-6)]
+    lines = op_bench.deck(devices, loads, devices, 0, 51).splitlines()
+    assert ".param steps=51" in lines and "tran 5p 153n 0 10p" in lines
+    assert "let ib0 = @q.xdut.a.qnpn13g2[ib]" in lines and "let ir0 = @n.xdut.r.nr1[ibody]" in lines
+    assert "wrdata op.txt vod iref vce0 ic0 ib0 ir0" in lines
+
+
+def test_op_window_and_vce_count_only_steps_up_to_ten_db_past_compression():
     columns = stepped()
     time = columns["time"]
     devices = [npn.Transistor("xdut.a", "c1", "b1", "e1")]
     late = time > 38 * 3e-9
     columns |= {"vce0": np.where(late, 1.9, 1.0), "ic0": np.full_like(time, 1e-3)}
-    (vce, _), _ = op_bench.worst(columns, devices)
-    assert vce == pytest.approx(1.0)
+    stop, _, _ = op_bench.stress_window(columns, 41)
+    assert stress.highest_vce(columns, devices, time <= stop)[0] == pytest.approx(1.0)
+
+
+VCE_DEVICES = [npn.Transistor("xdut.a", "c1", "b1", "e1"), npn.Transistor("xdut.b", "c2", "b2", "e2"),
+               npn.Transistor("xdut.c", "c3", "b3", "e3")]
+
+
+def test_highest_vce_ignores_unbiased_and_picks_highest_in_both_orders():
+    time = np.linspace(0, 10e-9, 101)
+    columns = {"time": time, "vce0": np.full_like(time, 0.9), "ic0": np.full_like(time, 1e-3),
+               "vce1": np.where(abs(time - 4e-9) < 1e-12, 1.2, 1.0), "ic1": np.full_like(time, 1e-3),
+               "vce2": np.full_like(time, 2.0), "ic2": np.full_like(time, 1e-6)}
+    everywhere = np.ones_like(time, bool)
+    assert stress.highest_vce(columns, VCE_DEVICES, everywhere) == (
+        pytest.approx(1.2), "xdut.b", pytest.approx(4e-9))
+    columns["vce0"], columns["vce1"] = columns["vce1"], columns["vce0"]
+    assert stress.highest_vce(columns, VCE_DEVICES, everywhere) == (
+        pytest.approx(1.2), "xdut.a", pytest.approx(4e-9))
+    assert stress.highest_vce(columns, VCE_DEVICES, time < 3e-9)[0] == pytest.approx(1.0)
+
+
+def test_highest_vce_fails_when_nothing_is_biased_or_a_column_is_missing():
+    time = np.linspace(0, 1e-9, 11)
+    columns = {"time": time, "vce0": np.ones_like(time), "ic0": np.full_like(time, 1e-6)}
+    with pytest.raises(tone.WaveformError):
+        stress.highest_vce(columns, VCE_DEVICES[:1], np.ones_like(time, bool))
+    with pytest.raises(tone.WaveformError):
+        stress.highest_vce(columns, VCE_DEVICES[:2], np.ones_like(time, bool))
+
+
+LOADS = [npn.Resistor("xdut.narrow", 2e-6), npn.Resistor("xdut.wide", 8e-6)]
+
+
+def test_highest_density_known_answer_with_either_sign_and_both_orders():
+    time = np.linspace(0, 10e-9, 101)
+    # 2.88 mA in 2 um is 1.44 mA/um, and -12 mA in 8 um is 1.5 mA/um at 6 ns
+    columns = {"time": time, "ir0": np.full_like(time, 2.88e-3), "ir1": np.where(abs(time - 6e-9) < 1e-12, -12e-3, 8e-3)}
+    everywhere = np.ones_like(time, bool)
+    assert stress.highest_density(columns, LOADS, everywhere) == (pytest.approx(1.5), "xdut.wide", pytest.approx(6e-9))
+    assert stress.highest_density(columns, LOADS, time < 5e-9) == (pytest.approx(1.44), "xdut.narrow", 0.0)
+    swapped = [npn.Resistor("xdut.wide", 8e-6), npn.Resistor("xdut.narrow", 2e-6)]
+    columns["ir0"], columns["ir1"] = columns["ir1"], columns["ir0"]
+    assert stress.highest_density(columns, swapped, everywhere)[:2] == (pytest.approx(1.5), "xdut.wide")
+
+
+def test_highest_density_fails_on_missing_input():
+    time = np.linspace(0, 1e-9, 11)
+    columns = {"time": time, "ir0": np.full_like(time, 1e-3)}
+    with pytest.raises(tone.WaveformError):
+        stress.highest_density(columns, LOADS, np.ones_like(time, bool))
+    with pytest.raises(tone.WaveformError):
+        stress.highest_density(columns, [], np.ones_like(time, bool))
+    with pytest.raises(tone.WaveformError):
+        stress.highest_density(columns, LOADS[:1], np.zeros_like(time, bool))
+
+
+RATIOS = {"tail": 70, "e1": 30, "outp": 60}
+
+
+def test_bias_error_known_answer_in_both_orders():
+    # 1 % low, 3 % high and 2 % low of 100 uA times the ratio
+    currents = {"tail": 6.93e-3, "e1": 3.09e-3, "outp": 5.88e-3}
+    assert stress.bias_error(currents, RATIOS, 100e-6) == (pytest.approx(3), "e1", pytest.approx(3))
+    currents = {"tail": 7.21e-3, "e1": 2.97e-3, "outp": 5.88e-3}
+    assert stress.bias_error(currents, RATIOS, 100e-6) == (pytest.approx(3), "tail", pytest.approx(3))
+    currents = {"tail": 6.93e-3, "e1": 3.03e-3, "outp": 4.86e-3}
+    assert stress.bias_error(currents, RATIOS, 100e-6) == (pytest.approx(19), "outp", pytest.approx(-19))
+
+
+def test_bias_error_fails_on_a_missing_tail_or_reference():
+    currents = {"tail": 7e-3, "e1": 3e-3}
+    with pytest.raises(tone.WaveformError):
+        stress.bias_error(currents, RATIOS, 100e-6)
+    with pytest.raises(tone.WaveformError):
+        stress.bias_error(currents | {"outp": 6e-3}, RATIOS, -100e-6)
+
+
+def test_tail_currents_add_base_and_collector_currents_at_the_operating_point():
+    devices = [npn.Transistor("xdut.a", "c", "b", "tail"), npn.Transistor("xdut.b", "c", "b", "tail"),
+               npn.Transistor("xdut.c", "c", "b", "outp"), npn.Transistor("xdut.d", "c", "b", "mid")]
+    columns = {"ic0": np.array([3e-3, 9.0]), "ib0": np.array([20e-6, 9.0]),
+               "ic1": np.array([3.5e-3, 9.0]), "ib1": np.array([30e-6, 9.0]),
+               "ic2": np.array([6e-3, 9.0]), "ib2": np.array([50e-6, 9.0]), "ic3": np.array([1e-3, 9.0])}
+    found = op_bench.tail_currents(columns, devices, ["tail", "outp"])
+    assert found == {"tail": pytest.approx(6.55e-3), "outp": pytest.approx(6.05e-3)}
+    with pytest.raises(npn.NetlistError):
+        op_bench.tail_currents(columns, devices, ["tail", "absent"])
+    del columns["ib2"]
+    with pytest.raises(tone.WaveformError):
+        op_bench.tail_currents(columns, devices, ["outp"])
 
 
 # netlist walk
@@ -269,6 +430,58 @@ def test_npn_walk_fails_on_wrong_port_count_and_missing_cell():
         list(npn.transistors(subcircuits, "top", "xdut", ["inp", "inn"]))
     with pytest.raises(npn.NetlistError):
         list(npn.transistors(subcircuits, "absent", "xdut", []))
+
+
+RESISTORS = """
+.subckt load a b vss
+xr1 a b vss rppd w=2u l=0.9u
+xr2 a b vss rppd l=1u w = 1.5e-6
+xr3 a b vss rsil w=1u l=1u
+.ends load
+.subckt top in out vss
+xl in out vss load
+xr4 out
++ vss vss rppd w=8u l=1.22u b=0
+xq1 out in tail vss npn13G2
+.ends top
+"""
+
+
+def test_resistor_walk_finds_every_rppd_with_its_width():
+    found = list(npn.resistors(npn.read_subcircuits(RESISTORS), "top", "xdut", ["inp", "outp", "0"]))
+    assert [(one.path, one.width) for one in found] == [
+        ("xdut.xl.xr1", pytest.approx(2e-6)), ("xdut.xl.xr2", pytest.approx(1.5e-6)), ("xdut.xr4", pytest.approx(8e-6))]
+    assert found[0].current_vector == "@n.xdut.xl.xr1.nr1[ibody]"
+
+
+@pytest.mark.parametrize("name", ["rppd_no_width.spice", "rppd_text_width.spice", "rppd_width_without_unit.spice"])
+def test_resistor_walk_fails_on_garbled_width(name):
+    subcircuits = npn.read_subcircuits((CASES / name).read_text())
+    with pytest.raises(npn.NetlistError):
+        list(npn.resistors(subcircuits, "top", "xdut", ["inp", "outp", "0"]))
+
+
+def test_spice_numbers():
+    assert npn.spice_number("2u") == pytest.approx(2e-6)
+    assert npn.spice_number("1.5e-6") == pytest.approx(1.5e-6)
+    assert npn.spice_number("3meg") == pytest.approx(3e6)
+    assert npn.spice_number("4um") == pytest.approx(4e-6)
+    with pytest.raises(npn.NetlistError):
+        npn.spice_number("w1")
+
+
+def test_net_names_from_the_top():
+    subcircuits = npn.read_subcircuits(NETLIST)
+    nets = ["inp", "inn", "outp", "0"]
+    assert npn.net_name(subcircuits, "top", "xdut", nets, "xdut.xp", "e") == "xdut.xp.e"
+    assert npn.net_name(subcircuits, "top", "xdut", nets, "xdut.xp", "A") == "inp"
+    assert npn.net_name(subcircuits, "top", "xdut", nets, "xdut", "out") == "outp"
+    with pytest.raises(npn.NetlistError):
+        npn.net_name(subcircuits, "top", "xdut", nets, "xdut.xp", "absent")
+    with pytest.raises(npn.NetlistError):
+        npn.net_name(subcircuits, "top", "xdut", nets, "xdut.xq", "e")
+    with pytest.raises(npn.NetlistError):
+        npn.net_name(subcircuits, "top", "xdut", nets, "xother.xp", "e")
 
 
 def test_forced_base_currents_go_into_the_right_subcircuits():

@@ -1,0 +1,3 @@
+.subckt top in out vss
+xr1 in out vss rppd w=wide l=1u
+.ends top
