@@ -20,10 +20,12 @@ astartup [pd_pin_digital started] pd_digital startup_gate
 
 * rtl in icarus
 * ports are taken in the order of the module's declaration, inputs first
+* ngspice lowercases sim_args, so the bench links build/rtl/sequencer.vvp into its run folder
+* under this name rather than giving the whole path
 asequencer [clock_digital pd_digital]
 + [bias_on_digital boost_digital clamp_digital ready_digital] sequencer_rtl
 .model sequencer_rtl d_cosim simulation="ivlng"
-+ sim_args=["$ROOT/build/rtl/sequencer.vvp"] delay=100p
++ sim_args=["./sequencer.vvp"] delay=100p
 
 * outputs
 aoutputs [bias_on_digital boost_digital clamp_digital ready_digital]

@@ -1,10 +1,9 @@
 * wake-up after one supply order, set by vdd_first, with PD high until both supplies are up
-.include ../circuits/algshuntvga.spice
+* measure/wake.py runs it with the models, cells, top and probes added
 .include ../build/rtl/sequencer.spice
 .include coupled_source.inc
 .include load.inc
 .include iref.inc
-.param gain_code=3
 .param vdd_start={20n*(1-vdd_first)}
 .param vddl_start={20n*vdd_first}
 
@@ -32,21 +31,5 @@ rsource src p 100
 xsequencer clock pd bias_on boost clamp ready vddl 0 sequencer
 xdut pinp pinn outp outn g1 g0 bias_on boost clamp iref vdd vddl 0 algshuntvga
 
-.control
-set wr_singlescale
-set wr_vecnames
-option numdgt=8
-
-save outp outn pd ready vdd#branch xdut.c1n xdut.c2n xdut.xin.tail xdut.xgain.e1 xdut.xout.coll
-+ @q.xdut.xin.xq1a.qnpn13g2[ic] @q.xdut.xgain.xq1.qnpn13g2[ic] @q.xdut.xout.xq1.qnpn13g2[ic]
-tran 5p 220n 0 10p
-let vod = v(outp)-v(outn)
-let idd = -i(vdd)
-let vce_input = v(xdut.c1n)-v(xdut.xin.tail)
-let vce_gain = v(xdut.c2n)-v(xdut.xgain.e1)
-let vce_follower = v(xdut.xout.coll)-v(outp)
-let ic_input = @q.xdut.xin.xq1a.qnpn13g2[ic]
-let ic_gain = @q.xdut.xgain.xq1.qnpn13g2[ic]
-let ic_follower = @q.xdut.xout.xq1.qnpn13g2[ic]
-wrdata wake.txt vod v(pd) v(ready) idd vce_input vce_gain vce_follower ic_input ic_gain ic_follower
-.endc
+* ends 100 ns after PD falls, with READY well before the last 20 one-period windows
+.tran 5p 150n 0 10p

@@ -1,16 +1,21 @@
 #!/usr/bin/env python3
-"""Wake-up time and tone gain from the wake bench's waveforms."""
+"""Wake-up time, tone gain, peak supply current and the highest npn13G2 VCE of a wake-up bench."""
 
 import argparse
 import os
 import sys
+from pathlib import Path
 
 import numpy as np
 
+from npn import NetlistError, from_files
+from spice_run import ROOT, SimulationError, preamble, run, setting
+from stress import highest_vce
 from tone import WaveformError, envelope, read_wrdata, settling_time
 
+TOP_NETS = "inp inn outp outn g1 g0 bias_on boost clamp iref vdd vddl 0".split()
 FINAL_WINDOWS = 20
-BIASED = 10e-6
+WAVEFORMS = ["time", "vod", "v(pd)", "v(ready)", "idd"]
 
 
 def crossing(time, signal, level, rising, after=0.0):
@@ -24,11 +29,18 @@ def crossing(time, signal, level, rising, after=0.0):
     return time[index] + share * (time[index + 1] - time[index])
 
 
+def logic_level(columns):
+    return max(columns["v(pd)"].max(), columns["v(ready)"].max())
+
+
+def release_time(columns):
+    return crossing(columns["time"], columns["v(pd)"], logic_level(columns) / 2, rising=False)
+
+
 def measure(columns, frequency, source_amplitude, tolerance_db):
     time = columns["time"]
-    logic = max(columns["v(pd)"].max(), columns["v(ready)"].max())
-    released = crossing(time, columns["v(pd)"], logic / 2, rising=False)
-    ready = crossing(time, columns["v(ready)"], logic / 2, rising=True, after=released)
+    released = release_time(columns)
+    ready = crossing(time, columns["v(ready)"], logic_level(columns) / 2, rising=True, after=released)
     starts, amplitudes = envelope(time, columns["vod"], frequency, released, time[-1])
     if len(starts) < 2 * FINAL_WINDOWS:
         raise WaveformError("the run ends too soon after PD falls")
@@ -37,38 +49,80 @@ def measure(columns, frequency, source_amplitude, tolerance_db):
     if starts[-FINAL_WINDOWS] < ready:
         raise WaveformError("the final windows start before READY rises")
     awake = time >= released
-    biased = []
-    for name in columns:
-        if name.startswith("vce_"):
-            current = columns.get("ic_" + name[4:])
-            if current is None:
-                raise WaveformError(f"{name} has no current column ic_{name[4:]}")
-            on = awake & (current > BIASED)
-            if np.any(on):
-                biased.append(float(columns[name][on].max()))
     return {
         "wake_ns": (settled - released) * 1e9,
         "ready_ns": (ready - released) * 1e9,
         "tone_gain_db": 20 * np.log10(2 * final / source_amplitude),
         "peak_idd_ma": float(columns["idd"][awake].max()) * 1e3,
-        "vce_wake_max_v": max(biased) if biased else float("nan"),
     }
+
+
+def wake_stress(columns, devices):
+    """(vce, device path, time) of the highest VCE of a biased npn13G2 from PD falling to the end."""
+    return highest_vce(columns, devices, columns["time"] >= release_time(columns))
+
+
+def deck(bench, devices, gain_code):
+    """The bench's deck with the models, cells and top added, and a control section that probes every device."""
+    lines = Path(bench).read_text().splitlines()
+    if not lines:
+        raise SimulationError(f"{bench} is empty")
+    body = []
+    for line in lines[1:]:
+        words = line.split()
+        if words and words[0].lower() == ".end":
+            break
+        if words and words[0].lower() == ".include" and len(words) == 2:
+            included = Path(words[1].strip("\"'"))
+            if not included.is_absolute():
+                line = f".include {(Path(bench).resolve().parent / included).resolve()}"
+        body.append(line)
+
+    saves = ["v(outp)", "v(outn)", "v(pd)", "v(ready)", "vdd#branch"]
+    lets, vectors = [], []
+    for index, device in enumerate(devices):
+        saves += [f"v({device.collector})", f"v({device.emitter})", device.current_vector]
+        lets += [f"let vce{index} = v({device.collector})-v({device.emitter})",
+                 f"let ic{index} = {device.current_vector}"]
+        vectors += [f"vce{index}", f"ic{index}"]
+    control = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8",
+               "save " + " ".join(dict.fromkeys(saves)), "run",
+               "let vod = v(outp)-v(outn)", "let idd = -i(vdd)", *lets,
+               "wrdata wake.txt vod v(pd) v(ready) idd " + " ".join(vectors), ".endc"]
+    return (preamble(lines[0]) + f".param gain_code={gain_code}\n" + "\n".join(body) + "\n"
+            + "\n".join(control) + "\n.end\n")
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--data", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "wake.txt"))
+    parser.add_argument("bench", help="deck with its .tran card, without models, cells or top")
     parser.add_argument("--frequency", type=float, default=1e9)
     parser.add_argument("--source-amplitude", type=float, required=True, help="peak EMF of the 100 ohm source, volts")
     parser.add_argument("--tolerance-db", type=float, default=1.0)
     args = parser.parse_args()
     try:
-        columns = read_wrdata(args.data, ["time", "vod", "v(pd)", "v(ready)", "idd"])
+        devices = from_files([setting("netlist"), ROOT / "circuits" / "algshuntvga.spice"], "algshuntvga", "xdut", TOP_NETS)
+        folder = Path(setting("dir"))
+        gain_code = int(float(setting("gain_code")))
+
+        # the cosimulated sequencer opens ./sequencer.vvp
+        link = folder / "sequencer.vvp"
+        if not link.is_symlink():
+            link.symlink_to(ROOT / "build" / "rtl" / "sequencer.vvp")
+
+        run(deck(args.bench, devices, gain_code), folder, "wake")
+        names = [f"{kind}{index}" for index in range(len(devices)) for kind in ("vce", "ic")]
+        columns = read_wrdata(os.path.join(folder, "wake.txt"), WAVEFORMS + names)
         figures = measure(columns, args.frequency, args.source_amplitude, args.tolerance_db)
-    except WaveformError as error:
+        vce, path, time = wake_stress(columns, devices)
+        released = release_time(columns)
+    except (NetlistError, SimulationError, WaveformError, OSError) as error:
         sys.exit(f"wake: {error}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    print(f"* highest VCE at {path}, {time * 1e9:.3f} ns, {(time - released) * 1e9:.3f} ns after PD falls")
+    print(f"vce_max_v = {vce:.6g}")
+    print(f"npn_count = {len(devices)}")
 
 
 if __name__ == "__main__":

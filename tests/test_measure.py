@@ -135,6 +135,10 @@ def test_read_wrdata_rejects_missing_and_garbled(tmp_path):
 
 # wake-up
 
+WAKE_DEVICES = [npn.Transistor("xdut.input", "c1", "b1", "e1"), npn.Transistor("xdut.follower", "c2", "b2", "e2"),
+                npn.Transistor("xdut.off", "c3", "b3", "e3")]
+
+
 def wake_columns(released=20e-9, ready=80e-9, tau=6e-9, final=0.05):
     time = sampled(200e-9)
     logic = 1.2
@@ -145,9 +149,9 @@ def wake_columns(released=20e-9, ready=80e-9, tau=6e-9, final=0.05):
     idd = np.where(time < released, 1e-6, 0.026)
     idd[np.argmin(abs(time - 30e-9))] = 0.04
     return {"time": time, "vod": vod, "v(pd)": pd, "v(ready)": ready_pin, "idd": idd,
-            "vce_input": np.full_like(time, 0.8), "ic_input": np.full_like(time, 1e-3),
-            "vce_follower": np.full_like(time, 1.1), "ic_follower": np.full_like(time, 1e-3),
-            "vce_off": np.full_like(time, 2.4), "ic_off": np.full_like(time, 1e-9)}
+            "vce0": np.full_like(time, 0.8), "ic0": np.full_like(time, 1e-3),
+            "vce1": np.full_like(time, 1.1), "ic1": np.full_like(time, 1e-3),
+            "vce2": np.full_like(time, 2.4), "ic2": np.full_like(time, 1e-9)}
 
 
 def test_wake_known_answer():
@@ -165,18 +169,22 @@ def test_wake_slower_settling_reads_longer():
     assert slow > 1.8 * quick
 
 
-def test_wake_takes_highest_biased_vce_in_both_orders():
+def test_wake_stress_takes_highest_biased_vce_after_pd_falls_in_both_orders():
     columns = wake_columns()
-    assert wake.measure(columns, FREQUENCY, 0.01, 1.0)["vce_wake_max_v"] == pytest.approx(1.1)
-    columns["vce_input"], columns["vce_follower"] = columns["vce_follower"], columns["vce_input"]
-    assert wake.measure(columns, FREQUENCY, 0.01, 1.0)["vce_wake_max_v"] == pytest.approx(1.1)
+    time = columns["time"]
+    columns["vce1"] = np.where(abs(time - 21.5e-9) < 3e-12, 2.3, 1.1)
+    # before PD falls, biased and higher, so it must not count
+    columns["vce0"] = np.where(abs(time - 10e-9) < 3e-12, 3.0, 0.8)
+    assert wake.wake_stress(columns, WAKE_DEVICES) == (pytest.approx(2.3), "xdut.follower", pytest.approx(21.5e-9))
+    columns["vce0"], columns["vce1"] = columns["vce1"], columns["vce0"]
+    assert wake.wake_stress(columns, WAKE_DEVICES) == (pytest.approx(2.3), "xdut.input", pytest.approx(21.5e-9))
 
 
-def test_wake_fails_on_a_vce_without_its_current():
+def test_wake_stress_fails_on_a_vce_without_its_current():
     columns = wake_columns()
-    del columns["ic_input"]
+    del columns["ic0"]
     with pytest.raises(tone.WaveformError):
-        wake.measure(columns, FREQUENCY, 0.01, 1.0)
+        wake.wake_stress(columns, WAKE_DEVICES)
 
 
 def test_wake_fails_without_ready():
@@ -185,6 +193,40 @@ def test_wake_fails_without_ready():
     columns["v(ready)"][0] = 1.2
     with pytest.raises(tone.WaveformError):
         wake.measure(columns, FREQUENCY, 0.01, 1.0)
+
+
+def test_wake_supply_order_run_holds_the_final_windows_after_ready():
+    # PD falls at 50 ns and READY about 57 ns later, as at tt, in a run that ends at 150 ns
+    columns = wake_columns(released=50e-9, ready=107e-9)
+    inside = columns["time"] <= 150e-9
+    columns = {name: values[inside] for name, values in columns.items()}
+    assert wake.measure(columns, FREQUENCY, 0.01, 1.0)["ready_ns"] == pytest.approx(57, abs=0.05)
+    late = wake_columns(released=50e-9, ready=135e-9)
+    late = {name: values[late["time"] <= 150e-9] for name, values in late.items()}
+    with pytest.raises(tone.WaveformError):
+        wake.measure(late, FREQUENCY, 0.01, 1.0)
+
+
+def test_wake_deck_adds_the_top_and_probes_every_device(signoff_settings):
+    text = wake.deck(ROOT / "benches" / "wake_vdd_first.sp", WAKE_DEVICES, 3)
+    lines = text.splitlines()
+    assert lines[0] == "ALG Shunt VGA wake-up with VDD up 20 ns before VDDL"
+    assert f".include {ROOT / 'circuits' / 'algshuntvga.spice'}" in lines
+    assert f".include {ROOT / 'benches' / 'supply_order.inc'}" in lines
+    assert ".param gain_code=3" in lines and "run" in lines
+    assert "let vce1 = v(c2)-v(e2)" in lines and "let ic2 = @q.xdut.off.qnpn13g2[ic]" in lines
+    assert [line for line in lines if line.startswith("wrdata")] == [
+        "wrdata wake.txt vod v(pd) v(ready) idd vce0 ic0 vce1 ic1 vce2 ic2"]
+    assert [line.lower() for line in lines].count(".end") == 1 and lines[-1] == ".end"
+
+
+def test_wake_deck_fails_on_an_empty_or_missing_bench(signoff_settings):
+    bench = signoff_settings / "bench.sp"
+    bench.write_text("")
+    with pytest.raises(wake.SimulationError):
+        wake.deck(bench, WAKE_DEVICES, 3)
+    with pytest.raises(OSError):
+        wake.deck(signoff_settings / "absent.sp", WAKE_DEVICES, 3)
 
 
 # compression steps
