@@ -48,5 +48,5 @@ cw1 BIAS VSS 100f
 cw2 VP VSS 10f
 cw3 NREF VSS 5f
 
-.nodeset v(xdy.t)=0 v(xqr.t)=0 v(xqh.t)=0
+.nodeset v(xdy.t)=0 v(xqr.t)=0 v(xqh.t)=0 v(BIAS)=1.0 v(Y)=1.8 v(X)=1.0 v(VP)=1.5 v(NREF)=1.1
 .ends bias_distributor

@@ -59,13 +59,15 @@ def _cards(lines):
 
 
 def pair_sides(subcircuits, cell=CELL):
-    """The two sides of the pair: npn13G2 of cell whose base is a port, grouped by collector."""
+    """The two sides of the pair: npn13G2 of cell whose base is one of its first two ports (the inputs),
+    grouped by collector. Tails whose base is the bias port are left out."""
     if cell not in subcircuits:
         raise NetlistError(f"no subcircuit {cell}")
     definition = subcircuits[cell]
     sides = {}
-    for instance, nodes, master in definition.instances:
-        if master != DEVICE or len(nodes) < 3 or nodes[1] not in definition.ports:
+    inputs = definition.ports[:2]
+    for instance, nodes, master, _ in definition.instances:
+        if master != DEVICE or len(nodes) < 3 or nodes[1] not in inputs:
             continue
         side = sides.setdefault(nodes[0], Side(nodes[0], nodes[1], []))
         if side.base != nodes[1]:
@@ -199,7 +201,7 @@ def instance_path(top_text, cell=CELL, top="algshuntvga", instance="xdut"):
     subcircuits = read_subcircuits(top_text)
     if top not in subcircuits:
         raise NetlistError(f"no subcircuit {top}")
-    found = [name for name, _, master in subcircuits[top].instances if master == cell]
+    found = [name for name, _, master, _ in subcircuits[top].instances if master == cell]
     if len(found) != 1:
         raise NetlistError(f"{top} holds {len(found)} instances of {cell}")
     return f"{instance}.{found[0]}"

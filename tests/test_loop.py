@@ -24,13 +24,15 @@ gm c e b e {GM / 2:g}
 ro c e {2 * RO:g}
 .ends npn13G2
 
-.subckt input_stage inp inn outp outn vss
+.subckt input_stage inp inn outp outn vss bias
 xq1a outn inp vss vss npn13G2 nx=8
 xq1b outn
 + inp vss vss npn13G2 nx=8
 xq2a outp inn vss vss npn13G2 nx=8
 xq2b outp inn vss vss npn13G2 nx=8
 xrest vss mid vss vss npn13G2 nx=1
+xtail tail bias vss vss npn13G2 nx=7
+rtail tail vss 1k
 rmid mid vss 1k
 rf1 outn inp {RF:g}
 rf2 outp inn {RF:g}
@@ -54,7 +56,7 @@ def simulate(folder):
     netlist, sides = loop_bench.broken_netlist(TOY)
     deck = "\n".join(["loop gain of the toy pair", netlist, loop_bench.probe_parameters(),
                       f"rd inp inn {RD:g}", f"rg1 inp 0 {RG:g}", f"rg2 inn 0 {RG:g}",
-                      "xdut inp inn outp outn 0 input_stage", loop_bench.control("xdut", ("dm", "cm"), "toy"), ".end"])
+                      "xdut inp inn outp outn 0 0 input_stage", loop_bench.control("xdut", ("dm", "cm"), "toy"), ".end"])
     run(deck, folder, "toy")
     return sides
 
