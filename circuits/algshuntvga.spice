@@ -10,15 +10,12 @@ xt2b T2_B G1 VDDL VSS sg13g2_inv_1
 xt3 T3 G1 G0 VDDL VSS sg13g2_and2_1
 xt3b T3_B G1 G0 VDDL VSS sg13g2_nand2_1
 
-* sequencer outputs, true and complement
+* sequencer outputs, buffered; the clamp's stage takes the complement
 xon ON BIAS_ON VDDL VSS sg13g2_buf_1
-xonb ON_B BIAS_ON VDDL VSS sg13g2_inv_1
 xbo BO BOOST VDDL VSS sg13g2_buf_1
-xbob BO_B BOOST VDDL VSS sg13g2_inv_1
-xcl CL CLAMP VDDL VSS sg13g2_buf_1
 xclb CL_B CLAMP VDDL VSS sg13g2_inv_1
 
-xshift ON ON_B BO BO_B CL CL_B T1 T1_B T2 T2_B T3 T3_B EN EN_B BST BST_B CLP CLP_B S1 S2 S3 VDDL VDD VSS level_shifter
+xshift ON BO CL_B T1 T1_B T2 T2_B T3 T3_B EN EN_B BST BST_B CLP CLP_B S1 S2 S3 VDD VSS level_shifter
 xbias IREF BIAS EN EN_B BST BST_B VDD VSS bias_distributor
 xin INP INN C1P C1N BIAS EN_B VDD VSS input_stage
 xgain C1P C1N C2P C2N S1 S2 S3 EN BIAS EN_B VDD VSS gain_stage

@@ -58,5 +58,6 @@ cw3 OUTP VSS 6f
 cw4 OUTN VSS 6f
 cw5 RAIL VSS 10f
 
+.nodeset v(E1)=1.05 v(E2)=1.05 v(OUTP)=1.85 v(OUTN)=1.85 v(RAIL)=2.3 v(SWITCHED)=2.4
 .nodeset v(xt1.t)=0 v(xt2.t)=0 v(xq1.t)=0 v(xq2.t)=0
 .ends gain_stage

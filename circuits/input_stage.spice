@@ -43,5 +43,6 @@ cw4 OUTN VSS 6f
 cw5 TAIL VSS 5f
 cw6 RAIL VSS 10f
 
+.nodeset v(INP)=1.9 v(INN)=1.9 v(OUTP)=1.9 v(OUTN)=1.9 v(TAIL)=1.1 v(RAIL)=2.2 v(SWITCHED)=2.4
 .nodeset v(xt1.t)=0 v(xt2.t)=0 v(xq1a.t)=0 v(xq1b.t)=0 v(xq2a.t)=0 v(xq2b.t)=0
 .ends input_stage

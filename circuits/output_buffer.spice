@@ -36,5 +36,6 @@ cw1 OUTP VSS 15f
 cw2 OUTN VSS 15f
 cw3 COLL VSS 10f
 
+.nodeset v(OUTP)=1.0 v(OUTN)=1.0 v(COLL)=1.9
 .nodeset v(xt1.t)=0 v(xt2.t)=0 v(xt3.t)=0 v(xt4.t)=0 v(xq1.t)=0 v(xq2.t)=0
 .ends output_buffer
