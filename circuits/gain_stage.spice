@@ -1,6 +1,6 @@
 * gain_stage: npn13G2 pair with thermometer-switched emitter degeneration
 
-.subckt gain_stage INP INN OUTP OUTN S1 S2 S3 EN BIAS EN_B VDD VSS
+.subckt gain_stage INP INN OUTP OUTN S1 S2 S3 EN BIAS TE TN TE_B EN_B VDD VSS
 
 * pair, 3 mA a side
 xq1 OUTN INP E1 VSS npn13G2 Nx=4
@@ -14,42 +14,50 @@ xrl2 RAIL OUTP VSS rppd w=8u l=4.4u
 * keeps an npn that an overload turns off below 1.5 V, with its collector at the rail
 xrcm SWITCHED RAIL VSS rppd w=20u l=0.885u
 
-* header
-xhdr1 SWITCHED EN_B VDD VDD sg13_hv_pmos w=300u l=0.45u ng=30 as=60p ad=57p ps=332u pd=311.4u
-xhdr2 SWITCHED EN_B VDD VDD sg13_hv_pmos w=300u l=0.45u ng=30 as=60p ad=57p ps=332u pd=311.4u
+* header, on once the tails run (TE_B low), so that the collectors rise with their current flowing
+xhdr1 SWITCHED TE_B VDD VDD sg13_hv_pmos w=300u l=0.45u ng=30 as=60p ad=57p ps=332u pd=311.4u
+xhdr2 SWITCHED TE_B VDD VDD sg13_hv_pmos w=300u l=0.45u ng=30 as=60p ad=57p ps=332u pd=311.4u
 
 * tails, 30 units of IREF a side, each a copy of the reference leg with six emitters
 * a few fF of collector on each emitter, where an nmos tail put about 100 fF
-xt1 E1 BIAS ET1 VSS npn13G2 Nx=6
-xt2 E2 BIAS ET2 VSS npn13G2 Nx=6
+xt1 E1 BT ET1 VSS npn13G2 Nx=6
+xt2 E2 BT ET2 VSS npn13G2 Nx=6
 xre1 ET1 VSS VSS rppd w=6u l=0.89u
 xre2 ET2 VSS VSS rppd w=6u l=0.89u
+* tail enable, after the input stage's (TE high), and the base line's pull-down in power-down
+xte BIAS TE BT VSS sg13_hv_nmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+xtpd BT EN_B VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* emitters held low until the tails run (TN high), so that the tails never turn on under an
+* emitter left high; 1 um, about 1 fF on each emitter
+xepd1 E1 TN VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xepd2 E2 TN VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * degeneration, one branch per thermometer bit
 * half of every branch, the fixed one too, is its switch, so a change of on-resistance scales
 * all codes alike and leaves the steps in place, with small switches on the emitters
-* values include the tails' output resistance (about 6 kohm between emitters) and the 2/gm of the pair
-* fixed branch, about 1600 ohm, code 00
-* set about 10 % above the typical optimum, because the tails' output resistance falls at ss_hot
-* and shrinks the first step there
-xr0a E1 M0A VSS rppd w=1u l=1.3u
-xs0 M0A EN M0B VSS sg13_hv_nmos w=4.4u l=0.45u ng=1 as=1.496p ad=1.496p ps=9.48u pd=9.48u
-xr0b M0B E2 VSS rppd w=1u l=1.3u
+* the npn tails add almost nothing between the emitters, so the branches alone set the codes;
+* with about 20 ohm of re, rb/beta and wiring a side, 6 dB steps and 22 dB at code 11 (typical)
+* need 1080, 930, 430 and 165 ohm; the fixed branch sits 0.4 dB high, so that the first step
+* reads 6.4 dB at 1 GHz and falls to 5.5 dB at 3 GHz, where the emitter capacitance lifts code 00
+* fixed branch, about 1080 ohm, code 00
+xr0a E1 M0A VSS rppd w=1u l=0.79u
+xs0 M0A EN M0B VSS sg13_hv_nmos w=6.5u l=0.45u ng=1 as=2.21p ad=2.21p ps=13.68u pd=13.68u
+xr0b M0B E2 VSS rppd w=1u l=0.79u
 
-* t1 branch, 1090 ohm
-xr1a E1 M1A VSS rppd w=2u l=1.83u
-xs1 M1A S1 M1B VSS sg13_hv_nmos w=7u l=0.45u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u
-xr1b M1B E2 VSS rppd w=2u l=1.83u
+* t1 branch, 930 ohm
+xr1a E1 M1A VSS rppd w=2u l=1.525u
+xs1 M1A S1 M1B VSS sg13_hv_nmos w=8.2u l=0.45u ng=1 as=2.788p ad=2.788p ps=17.08u pd=17.08u
+xr1b M1B E2 VSS rppd w=2u l=1.525u
 
-* t2 branch, 490 ohm
-xr2a E1 M2A VSS rppd w=2u l=0.67u
-xs2 M2A S2 M2B VSS sg13_hv_nmos w=15u l=0.45u ng=2 as=5.1p ad=2.85p ps=31.36u pd=15.76u
-xr2b M2B E2 VSS rppd w=2u l=0.67u
+* t2 branch, 430 ohm
+xr2a E1 M2A VSS rppd w=2u l=0.555u
+xs2 M2A S2 M2B VSS sg13_hv_nmos w=17u l=0.45u ng=2 as=5.78p ad=3.23p ps=35.36u pd=17.76u
+xr2b M2B E2 VSS rppd w=2u l=0.555u
 
-* t3 branch, 190 ohm
-xr3a E1 M3A VSS rppd w=4u l=0.48u
-xs3 M3A S3 M3B VSS sg13_hv_nmos w=37u l=0.45u ng=4 as=9.805p ad=7.03p ps=57.62u pd=38.52u
-xr3b M3B E2 VSS rppd w=4u l=0.48u
+* t3 branch, 165 ohm, on wider resistors
+xr3a E1 M3A VSS rppd w=5u l=0.54u
+xs3 M3A S3 M3B VSS sg13_hv_nmos w=42.6u l=0.45u ng=4 as=11.29p ad=8.094p ps=65.42u pd=44.12u
+xr3b M3B E2 VSS rppd w=5u l=0.54u
 
 * estimated wire load
 cw1 E1 VSS 6f
