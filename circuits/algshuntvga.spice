@@ -15,11 +15,11 @@ xon ON BIAS_ON VDDL VSS sg13g2_buf_1
 xbo BO BOOST VDDL VSS sg13g2_buf_1
 xclb CL_B CLAMP VDDL VSS sg13g2_inv_1
 
-xshift ON BO CL_B T1 T1_B T2 T2_B T3 T3_B EN EN_B BST BST_B CLP CLP_B TE1 TE2 TE2N TE3 TE3N TE3_B TE3S_B S1 S2 S3 VDD VSS level_shifter
+xshift ON BO CL_B T1 T1_B T2 T2_B T3 T3_B EN EN_B BST BST_B CLP CLP_B S1 S2 S3 VDD VSS level_shifter
 xbias IREF BIAS EN EN_B BST BST_B VDD VSS bias_distributor
-xin INP INN C1P C1N BIAS TE1 EN_B VDD VSS input_stage
-xgain C1P C1N C2P C2N S1 S2 S3 EN BIAS TE2 TE2N TE3_B EN_B VDD VSS gain_stage
-xout C2P C2N OUTP OUTN CLP_B BIAS TE3 TE3N TE3S_B EN_B VDD VSS output_buffer
+xin INP INN C1P C1N BIAS EN_B VDD VSS input_stage
+xgain C1P C1N C2P C2N S1 S2 S3 EN BIAS EN_B VDD VSS gain_stage
+xout C2P C2N OUTP OUTN CLP_B BIAS EN_B VDD VSS output_buffer
 
 * estimated wire load between blocks
 cw1 C1P VSS 10f

@@ -1,6 +1,6 @@
 * gain_stage: npn13G2 pair with thermometer-switched emitter degeneration
 
-.subckt gain_stage INP INN OUTP OUTN S1 S2 S3 EN BIAS TE TN TE_B EN_B VDD VSS
+.subckt gain_stage INP INN OUTP OUTN S1 S2 S3 EN BIAS EN_B VDD VSS
 
 * pair, 3 mA a side
 xq1 OUTN INP E1 VSS npn13G2 Nx=4
@@ -14,23 +14,16 @@ xrl2 RAIL OUTP VSS rppd w=8u l=4.4u
 * keeps an npn that an overload turns off below 1.5 V, with its collector at the rail
 xrcm SWITCHED RAIL VSS rppd w=20u l=0.885u
 
-* header, on once the tails run (TE_B low), so that the collectors rise with their current flowing
-xhdr1 SWITCHED TE_B VDD VDD sg13_hv_pmos w=300u l=0.45u ng=30 as=60p ad=57p ps=332u pd=311.4u
-xhdr2 SWITCHED TE_B VDD VDD sg13_hv_pmos w=300u l=0.45u ng=30 as=60p ad=57p ps=332u pd=311.4u
+* header
+xhdr1 SWITCHED EN_B VDD VDD sg13_hv_pmos w=300u l=0.45u ng=30 as=60p ad=57p ps=332u pd=311.4u
+xhdr2 SWITCHED EN_B VDD VDD sg13_hv_pmos w=300u l=0.45u ng=30 as=60p ad=57p ps=332u pd=311.4u
 
 * tails, 30 units of IREF a side, each a copy of the reference leg with six emitters
 * a few fF of collector on each emitter, where an nmos tail put about 100 fF
-xt1 E1 BT ET1 VSS npn13G2 Nx=6
-xt2 E2 BT ET2 VSS npn13G2 Nx=6
+xt1 E1 BIAS ET1 VSS npn13G2 Nx=6
+xt2 E2 BIAS ET2 VSS npn13G2 Nx=6
 xre1 ET1 VSS VSS rppd w=6u l=0.89u
 xre2 ET2 VSS VSS rppd w=6u l=0.89u
-* tail enable, after the input stage's (TE high), and the base line's pull-down in power-down
-xte BIAS TE BT VSS sg13_hv_nmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-xtpd BT EN_B VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* emitters held low until the tails run (TN high), so that the tails never turn on under an
-* emitter left high; 1 um, about 1 fF on each emitter
-xepd1 E1 TN VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xepd2 E2 TN VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * degeneration, one branch per thermometer bit
 * half of every branch, the fixed one too, is its switch, so a change of on-resistance scales

@@ -1,6 +1,6 @@
 * input_stage: npn13G2 pair with shunt feedback from collector to base
 
-.subckt input_stage INP INN OUTP OUTN BIAS TE EN_B VDD VSS
+.subckt input_stage INP INN OUTP OUTN BIAS EN_B VDD VSS
 
 * input pair, two nx=8 devices a side
 * one device's base resistance alone would set the noise figure
@@ -25,15 +25,10 @@ xhdr1 SWITCHED EN_B VDD VDD sg13_hv_pmos w=300u l=0.45u ng=30 as=60p ad=57p ps=3
 xhdr2 SWITCHED EN_B VDD VDD sg13_hv_pmos w=300u l=0.45u ng=30 as=60p ad=57p ps=332u pd=311.4u
 
 * tail, 70 units of IREF as two copies of the reference leg of seven emitters each
-xt1 TAIL BT ET1 VSS npn13G2 Nx=7
-xt2 TAIL BT ET2 VSS npn13G2 Nx=7
+xt1 TAIL BIAS ET1 VSS npn13G2 Nx=7
+xt2 TAIL BIAS ET2 VSS npn13G2 Nx=7
 xre1 ET1 VSS VSS rppd w=7u l=0.89u
 xre2 ET2 VSS VSS rppd w=7u l=0.89u
-
-* tail enable: the base line joins BIAS once the coupling capacitors have charged (TE high)
-* 40 um, so that the tails' 17 uA of base current drops about 1 mV across it
-xte BIAS TE BT VSS sg13_hv_nmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-xtpd BT EN_B VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * base pull-downs in power-down
 * kept at 1 um so that they add little to the input capacitance

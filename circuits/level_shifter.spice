@@ -34,9 +34,9 @@ x2n OUT MID VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd
 .ends shift_buffer
 
 .subckt level_shifter BIAS_ON BOOST CLAMP_B T1 T1_B T2 T2_B T3 T3_B
-+ EN EN_B BST BST_B CLP CLP_B TE1 TE2 TE2N TE3 TE3N TE3_B TE3S_B S1 S2 S3 VDD VSS
++ EN EN_B BST BST_B CLP CLP_B S1 S2 S3 VDD VSS
 
-* bias_on to EN (about 0.3 pF) and EN_B (the input stage's header, about 1.5 pF)
+* bias_on to EN (about 0.3 pF) and EN_B (the four load-rail headers, about 3 pF)
 xon BIAS_ON XON VDD VSS shift_ratio
 * EN from X through three inverters
 xen1p ZEN1 XON VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -45,16 +45,15 @@ xen2p ZEN2 ZEN1 VDD VDD sg13_hv_pmos w=6u l=0.45u ng=1 as=2.04p ad=2.04p ps=12.6
 xen2n ZEN2 ZEN1 VSS VSS sg13_hv_nmos w=3u l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xen3p EN ZEN2 VDD VDD sg13_hv_pmos w=16u l=0.45u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 xen3n EN ZEN2 VSS VSS sg13_hv_nmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-* EN_B from X through four inverters, its last one small, so that the input stage's header
-* turns on over a few ns and its collectors do not kick the bases through CBC
+* EN_B from X through four inverters, tapered by about four
 xenb1p ZENB1 XON VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xenb1n ZENB1 XON VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xenb2p ZENB2 ZENB1 VDD VDD sg13_hv_pmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xenb2n ZENB2 ZENB1 VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xenb3p ZENB3 ZENB2 VDD VDD sg13_hv_pmos w=30u l=0.45u ng=3 as=7.2p ad=5.7p ps=40.8u pd=25.6u
 xenb3n ZENB3 ZENB2 VSS VSS sg13_hv_nmos w=15u l=0.45u ng=2 as=5.1p ad=2.85p ps=31.36u pd=15.76u
-xenb4p EN_B ZENB3 VDD VDD sg13_hv_pmos w=16u l=0.45u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
-xenb4n EN_B ZENB3 VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xenb4p EN_B ZENB3 VDD VDD sg13_hv_pmos w=120u l=0.45u ng=12 as=25.8p ad=22.8p ps=145.2u pd=124.6u
+xenb4n EN_B ZENB3 VSS VSS sg13_hv_nmos w=60u l=0.45u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u
 
 * boost to BST and BST_B, each one 10 um switch gate
 xbo BOOST XBO VDD VSS shift_ratio
@@ -70,56 +69,6 @@ xclp XCL CLP VDD VSS shift_buffer
 xclb1p ZCLB XCL VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xclb1n ZCLB XCL VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xclpb ZCLB CLP_B VDD VSS shift_buffer
-
-* tail enables after the clamp's release, one stage after another
-* TE1: the input stage's tails wait for the clamp, so that the coupling capacitors charge through
-* RF while the pair carries no current
-* TE2: the gain stage's tails wait until the input stage has pulled its collectors down; until
-* then TE2N holds the gain stage's emitters low, which its pair's base-emitter junctions would
-* otherwise lift towards the input stage's idle rail; the gain stage's header stays off, so its
-* collectors and the follower bases stay low
-* TE3: until then TE3N holds the outputs and the followers' collectors low, which nothing else
-* discharges; the gain stage's header (TE3_B) and the followers' tails come on together, so that every
-* collector and follower base rises with its current already flowing; the followers' collector
-* header follows on a slow edge (TE3S_B), so that their collectors never lead their emitters
-* ZCLB rises at the release; each delay is two inverters loaded by a mim capacitor of about
-* 0.3 pF (long weak inverters would leave high-impedance nodes that the operating point
-* cannot settle)
-xte1 ZCLB TE1 VDD VSS shift_buffer
-xda1p DA1 ZCLB VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xda1n DA1 ZCLB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xda1c DA1 VSS cap_cmim w=14u l=14u
-xdb1p DB1 DA1 VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xdb1n DB1 DA1 VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xdb1c DB1 VSS cap_cmim w=14u l=14u
-xte2 DB1 TE2 VDD VSS shift_buffer
-* TE2N holds the gain stage's emitters low until its tails run
-xte2np TE2N DB1 VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xte2nn TE2N DB1 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xda2p DA2 DB1 VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xda2n DA2 DB1 VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xda2c DA2 VSS cap_cmim w=14u l=14u
-xdb2p DB2 DA2 VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xdb2n DB2 DA2 VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xdb2c DB2 VSS cap_cmim w=14u l=14u
-xte3 DB2 TE3 VDD VSS shift_buffer
-* TE3N holds the outputs and the followers' collectors low until the followers' tails run
-xte3np TE3N DB2 VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xte3nn TE3N DB2 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* TE3_B drives the gain stage's 600 um header, about 1.5 pF, in about 0.5 ns
-xte3b1p ZTE31 DB2 VDD VDD sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xte3b1n ZTE31 DB2 VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xte3b2p ZTE32 ZTE31 VDD VDD sg13_hv_pmos w=16u l=0.45u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
-xte3b2n ZTE32 ZTE31 VSS VSS sg13_hv_nmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xte3b3p TE3_B ZTE32 VDD VDD sg13_hv_pmos w=60u l=0.45u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u
-xte3b3n TE3_B ZTE32 VSS VSS sg13_hv_nmos w=30u l=0.45u ng=3 as=7.2p ad=5.7p ps=40.8u pd=25.6u
-* TE3S_B drives the followers' 600 um collector header with a 2 um nmos, a fall of a few ns
-xte3s1p ZTE3S DB2 VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xte3s1n ZTE3S DB2 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xte3s2p ZTE3S2 ZTE3S VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xte3s2n ZTE3S2 ZTE3S VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xte3s3p TE3S_B ZTE3S2 VDD VDD sg13_hv_pmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xte3s3n TE3S_B ZTE3S2 VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * thermometer bits to the degeneration switch gates S1..S3 (at most 43 um, about 0.1 pF)
 * the complement node drives a dummy inverter so that both latch nodes carry the same load
@@ -146,9 +95,4 @@ cw5 BST VSS 10f
 cw6 BST_B VSS 10f
 cw7 CLP_B VSS 10f
 
-* starting guesses for the operating point, the woken state: ngspice's Newton iteration on the
-* npn13G2 self-heating nodes fails on some corners when these chains start from 0 V
-.nodeset v(XON)=0 v(ZEN1)=2.5 v(ZEN2)=0 v(EN)=2.5 v(ZENB1)=2.5 v(ZENB2)=0 v(ZENB3)=2.5 v(EN_B)=0
-.nodeset v(XBO)=2.5 v(ZBST)=0 v(XCL)=0 v(ZCLB)=2.5 v(TE1)=2.5 v(DA1)=0 v(DB1)=2.5 v(TE2)=2.5 v(TE2N)=0 v(DA2)=0 v(DB2)=2.5
-.nodeset v(TE3)=2.5 v(TE3N)=0 v(ZTE31)=0 v(ZTE32)=2.5 v(TE3_B)=0 v(ZTE3S)=0 v(ZTE3S2)=2.5 v(TE3S_B)=0
 .ends level_shifter

@@ -1,6 +1,6 @@
 * output_buffer: npn13G2 emitter followers with output clamp
 
-.subckt output_buffer INP INN OUTP OUTN CLP_B BIAS TE TN TE_B EN_B VDD VSS
+.subckt output_buffer INP INN OUTP OUTN CLP_B BIAS EN_B VDD VSS
 
 * followers, 6 mA each, twice the peak load current of a 0.6 Vppd output
 xq1 COLL INP OUTP VSS npn13G2 Nx=6
@@ -8,32 +8,19 @@ xq2 COLL INN OUTN VSS npn13G2 Nx=6
 
 * collector rail about 0.58 V below VDD, as far as the gain stage's rail sits below VDD plus 0.4 V
 * the sum of both follower currents is fixed, so the drop does not move with the signal
-* header, on with the tails once the gain stage runs (TE_B low), about 14 ohm of the drop;
-* until then the collectors float and the followers cannot carry current with a high VCE
-xhdr1 CH TE_B VDD VDD sg13_hv_pmos w=300u l=0.45u ng=30 as=60p ad=57p ps=332u pd=311.4u
-xhdr2 CH TE_B VDD VDD sg13_hv_pmos w=300u l=0.45u ng=30 as=60p ad=57p ps=332u pd=311.4u
-xrc CH COLL VSS rppd w=16u l=1.84u
+xrc VDD COLL VSS rppd w=16u l=2.71u
 xcd1 COLL VSS cap_cmim w=30u l=30u
 xcd2 COLL VSS cap_cmim w=30u l=30u
 
 * tails, 60 units of IREF a side, two copies of the reference leg with six emitters each
-xt1 OUTP BT ET1 VSS npn13G2 Nx=6
-xt2 OUTP BT ET2 VSS npn13G2 Nx=6
-xt3 OUTN BT ET3 VSS npn13G2 Nx=6
-xt4 OUTN BT ET4 VSS npn13G2 Nx=6
+xt1 OUTP BIAS ET1 VSS npn13G2 Nx=6
+xt2 OUTP BIAS ET2 VSS npn13G2 Nx=6
+xt3 OUTN BIAS ET3 VSS npn13G2 Nx=6
+xt4 OUTN BIAS ET4 VSS npn13G2 Nx=6
 xre1 ET1 VSS VSS rppd w=6u l=0.89u
 xre2 ET2 VSS VSS rppd w=6u l=0.89u
 xre3 ET3 VSS VSS rppd w=6u l=0.89u
 xre4 ET4 VSS VSS rppd w=6u l=0.89u
-* tail enable, after the gain stage's (TE high), and the base line's pull-down in power-down
-* 60 um for the 30 uA of base current of the four tails
-xte BIAS TE BT VSS sg13_hv_nmos w=60u l=0.45u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u
-xtpd BT EN_B VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* outputs and collectors held low in power-down and until the tails run (TN high); nothing else
-* discharges them, and a tail or follower turning on under a node left high sees its whole VCE
-xopd1 OUTP TN VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xopd2 OUTN TN VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xcpd COLL TN VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * clamp between the follower bases
 * a pmos, because the bases sit about 0.45 V below VDD where an nmos would not turn on
