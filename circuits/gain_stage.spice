@@ -10,9 +10,9 @@ xq2 OUTP INN E2 VSS npn13G2 Nx=4
 xrl1 RAIL OUTN VSS rppd w=8u l=4.4u
 xrl2 RAIL OUTP VSS rppd w=8u l=4.4u
 
-* common-mode drop, 30 ohm at 6 mA
+* common-mode drop, 45 ohm at 6 mA
 * keeps an npn that an overload turns off below 1.5 V, with its collector at the rail
-xrcm SWITCHED RAIL VSS rppd w=20u l=0.885u
+xrcm SWITCHED RAIL VSS rppd w=20u l=3.2u
 
 * header
 xhdr1 SWITCHED EN_B VDD VDD sg13_hv_pmos w=300u l=0.45u ng=30 as=60p ad=57p ps=332u pd=311.4u

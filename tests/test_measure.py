@@ -1,5 +1,4 @@
 import math
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -544,8 +543,8 @@ def test_pdbase_highest_over_phases_in_both_orders():
 
 
 # source reflection of the noise bench's line
+# these run ngspice; without it they fail, as every check that cannot run must
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_line_reflection_is_one_third_and_turns_with_the_delay(tmp_path):
     noiseparam_bench.run(noiseparam_bench.reflection_deck(200.0, True), tmp_path, "source")
     rows = noiseparam_bench.read_table(tmp_path / "source.txt", 3)
@@ -559,7 +558,6 @@ def test_line_reflection_is_one_third_and_turns_with_the_delay(tmp_path):
     assert rate == pytest.approx(2 * 0.9e-9, rel=0.02)
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_matched_source_does_not_reflect(tmp_path):
     noiseparam_bench.run(noiseparam_bench.reflection_deck(100.0, False), tmp_path, "source")
     rows = noiseparam_bench.read_table(tmp_path / "source.txt", 3)
