@@ -1,4 +1,5 @@
-* bias_distributor: reference legs, npn base line for every tail, power-down switches and boost
+* bias_distributor: reference legs, npn base line for every tail and power-down switches
+* (BST and BST_B are kept as ports for the wake-up path and drive nothing at present)
 
 .subckt bias_distributor IREF BIAS EN EN_B BST BST_B VDD VSS
 
@@ -42,6 +43,9 @@ xoff1 NREF EN_B VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68
 xoff2 BIAS EN_B VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xoff3 VP EN VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xoff4 Y EN_B VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* the reference collector, which only junctions reach in power-down; left floating, ngspice
+* did not find the power-down operating point of the wake bench at ss_cold
+xoff5 X EN_B VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * estimated wire load
 cw1 BIAS VSS 100f

@@ -30,6 +30,9 @@ xt2 TAIL BIAS ET2 VSS npn13G2 Nx=7
 xre1 ET1 VSS VSS rppd w=7u l=0.89u
 xre2 ET2 VSS VSS rppd w=7u l=0.89u
 
+* tail node pull-down in power-down, where only junctions reach it
+xtlpd TAIL EN_B VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
 * base pull-downs in power-down
 * kept at 1 um so that they add little to the input capacitance
 xpd1 INP EN_B VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -173,3 +173,151 @@ At ss_passives_fast the gain at code 11 is 0.09 dB short of 18 dB. The low resis
 input stage's loop gain, and the 2/gm of the gain stage does not scale with them. Raising the
 loads would push the follower's VCE towards 1.5 V at ff_passives_slow, which already reads
 1.48 V, so the case is listed as pending rather than traded against headroom here.
+
+
+Corners, crossings and mismatch
+-------------------------------
+
+The failures met while closing the review of the first cut on the schematic. Runs are
+``signoff sim signoff/algshuntvga.toml BENCH --corner CORNER`` unless a line says otherwise.
+Convergence counts come from an operating-point deck run outside CI: the chain with the
+static bench's sources, five corners (the locked four and ff at 100 C) at every code, and 30
+mismatch samples at code 11 at each of them.
+
+Noise source at 317 K
+   In ngspice-45 an instance ``temp=16.85`` on a plain resistor gives noise at 317 K, because
+   the instance temperature adds 300.15 K. Every noise figure read about 0.2 dB high. The
+   sources now carry ``temp=-10.15``, which with this offset is 290 K; each noise bench prints
+   the noise temperature of its own source (``source_k``), held by the rows source_temperature
+   and source_temperature_noiseparam. A lone 100 ohm resistor in tests/test_noiseparam_bench.py
+   reads 290 K.
+
+Noise-parameter N that was Rn/Z0
+   The extractor used the |1 + Gopt|^2 form of Te but called its coefficient N = Rn Gopt, so it
+   printed Rn/100 (0.447 at typical) and bounded Tmin too loosely. It now fits the N form,
+   Te = Tmin + 4 N T0 |Gs - Gopt|^2 / ((1 - |Gs|^2)(1 - |Gopt|^2)), and prints rn_ohm as well.
+   Two tests cover it: synthetic N-form data with |Gopt| = 0.25 at 60 degrees, and a resistive
+   two-port through the real decks, whose noise parameters follow from its own S-parameters.
+
+Tails 19 % low at ss_hot
+   The sg13_hv_nmos tails sat 0.08 to 0.09 V above saturation at ss_hot and their reference leg
+   did not share their VDS. Every tail is now an npn13G2 with emitter degeneration of 0.15 V,
+   a copy at 500 uA per emitter of one reference leg with the same degeneration, whose collector
+   a diode holds near the tails' collector voltage. The largest departure from the ratio of IREF
+   (row bias_error) is 1.0 % at typical, 2.7 % at ss_hot, 1.2 % at ss_cold and 3.2 % at ff_cold.
+   An npn tail puts a few fF on each gain-stage emitter where the nmos put about 100 fF.
+
+Operating point unsolved with the npn13G2 bias loop
+   With the npn tails, Newton iteration failed at some corners and samples, always with the
+   VBIC self-heating node receiving NaN. ngspice-45 then falls back to a transient operating
+   point, which settles to the right node voltages but leaves the following AC analysis wrong
+   (15.5 dB instead of 18.6 dB at code 11 in one sample), and no error line shows it. The
+   count was 4 of 50 nominal runs and 12 of 150 samples. Bisection with ideal sources found
+   the cause in the level shifter: with its VDDL-present detector and latches replaced by
+   ideal signals every run converged. The detector's weak node and the latches' forcing made
+   the level shifter's outputs, and with them every header and pull-down gate, jump during
+   the first iterations. The shifter now passes BIAS_ON, BOOST and CLAMP through ratioed stages
+   (an nmos from VDDL against a weak always-on pmos) that hold no state and rest in the
+   power-down state when VDDL is absent, so the detector went; only the thermometer bits keep
+   latches, whose state does not matter while the amplifier is off. Power-down current fell
+   from 6.6 to 2.5 uA at typical and 100 C. All 50 nominal runs and 150 samples now converge
+   by Newton iteration without gmin or source stepping. The transient fallback itself cannot
+   be switched off from the deck (an ``optran`` line with a zero stop time is reported as an
+   error and the default still runs), so a bench whose operating point falls back would not
+   fail by itself; the counts above are what stands against it.
+
+Gain steps of 7.5 dB after the npn tails
+   The branches had been sized with the nmos tails' 6 kohm in parallel between the emitters.
+   With the npn tails code 00 read 2.9 dB low at typical. A fit of the four codes gave about
+   20 ohm of re, rb/beta and wiring a side; the branches are now 1080, 930, 430 and 165 ohm,
+   half of each its switch, with code 11 about 1 dB higher than before for the crossings. The
+   fixed branch sits 0.4 dB high, so that the first step reads 6.4 dB at 1 GHz and falls to
+   5.5 dB at 3 GHz. The wide-band step row (gain_step_wide), pending after three attempts on
+   the first cut, now reads 0.62 dB at typical and 0.88 dB at ss_hot: the capacitance that
+   lifted code 00 towards 3 GHz was the nmos tails' drains.
+
+Load resistors above the rppd current density
+   The gain-stage loads carried 1.44 to 1.49 mA/um at rest and the follower collector resistor
+   1.43 to 1.47 mA/um. All loads were widened (input 10 um, gain 8 um, follower collector
+   16 um). The highest density (row rppd_density) is 0.75 mA/um at typical and 0.91 mA/um at
+   ss_hot, in the follower collector resistor.
+
+   One run outside CI set ``sw_et=1`` (the kit's resistor self-heating) on every rppd, with the
+   operating-point and AC deck of the convergence counts at code 11. The 1 GHz gain moved by
+   +0.008 dB at typical, +0.018 dB at ss_hot and +0.004 dB at ff_cold; the bias line by
+   -0.08 mV and the output common mode by -0.45 mV (typical) and -1.2 mV (ss_hot). CI keeps the
+   resistors without self-heating.
+
+Gain-stage VCE in overload at ss_hot
+   After the branch change, op at ss_hot and code 11 read 1.546 V on the gain stage's xq1 at
+   the last tone step, 10 dB past compression. The gain stage's common-mode drop went from 30
+   to 45 ohm, which lowers its rail by 0.09 V: 1.456 V (now on a follower). The cost is
+   headroom at the output: at ss_hot the outputs rest at 0.44 V, so the follower tails sit
+   0.29 V above their degeneration; their current is still within 2.7 % of its ratio.
+
+Wake-up overstress, three attempts
+   The wake benches now probe every npn13G2. With every tail on the bias line and the bias
+   line released with PD, three groups pass 1.5 V while carrying more than 10 uA: the bias
+   helper as its base line rises from 0 V with its collector near VDD (2.48 V at typical), the
+   input pair while the coupling capacitors charge through RF (2.0 V for 36 ns), and the
+   follower tails and followers as the output nodes, left high, come down (1.97 and 2.44 V).
+
+   1. Tails and headers enabled in stage order after the clamp's release, through series
+      switches in each stage's tail base line, with delays from long weak inverters: the
+      operating point then failed in 30 of 50 nominal runs (the weak nodes again).
+   2. The same with stronger delay inverters, an nmos bias helper, the gain stage's emitters
+      and the outputs and follower collectors held low until their tails run, and the gain
+      stage's header after its tails: wake_vce read 1.45 V at typical (the input pair at the
+      input tails' turn-on) with a 67 ns wake-up; with starting guesses for the shifter's
+      nodes the active-state counts were 0 of 50 and 2 of 150, but the power bench's
+      operating point in power-down, with the transistor-level sequencer, no longer converged
+      at typical, and which small change fixed it varied from case to case.
+   3. Enables at the release of power-down, as in the first cut, with the npn helper: kept,
+      because every bench converges. wake_vce reads 2.48 V at typical and stays pending.
+
+   The stage order of attempt 2 is the design that holds the row; what it lacks is an
+   operating point that ngspice finds at every state. It is kept outside the repository's
+   circuits.
+
+Crossings of the ranges, second cut
+   ``signoff run signoff/crossings.toml`` holds the rows that missed at four crossings on the
+   first cut, with their benches.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Crossing
+        - Conditions
+        - Row
+        - First cut
+        - Now
+      * - ss_bcs_hot
+        - ss, res and cap bcs, hbt wcs, 2.375 V, 100 C
+        - crossing_gain, code 11
+        - 16.59 dB
+        - 18.54 dB
+      * - ss_bcs_hot
+        - as above, woken by the sequencer
+        - crossing_tone, code 11
+        - 16.87 dB
+        - 18.91 dB
+      * - ss_bcs_hbtbcs_hot
+        - ss, res, cap and hbt bcs, 2.375 V, 100 C
+        - crossing_gain, code 11
+        - 17.79 dB
+        - 19.82 dB
+      * - ff_wcs_hot
+        - ff, res, cap and hbt wcs, 2.625 V, 100 C
+        - crossing_vce, codes 00 to 11
+        - 1.574 V, code 00 stopped
+        - 1.415 V
+      * - ff_wcs_hbtbcs_hot
+        - ff, res and cap wcs, hbt bcs, 2.625 V, 100 C
+        - crossing_vce, codes 00 to 11
+        - 1.566 V
+        - 1.439 V
+
+   The gain came back from the npn tails, which hold their currents at slow and hot, and from
+   the branches' 1 dB; the VCE from the lower collectors of the widened loads. The op bench
+   now steps on until it has gone 10 dB past compression (51 or 61 steps where compression
+   comes late), and completed every code at ff_wcs_hot.

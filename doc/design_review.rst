@@ -55,8 +55,10 @@ First review
      - A cross-coupled level shifter keeps its state when VDDL is absent, so the bias may turn
        on with VDD alone, or stay on after VDDL is lost.
      - high
-     - A VDDL-present detector in the VDD domain forces every shifter output to the
-       power-down state below about 0.7 V of VDDL (``level_shifter``).
+     - A VDDL-present detector in the VDD domain forced every shifter output to the
+       power-down state below about 0.7 V of VDDL. Since the review of the first cut the
+       shifter has no state for these signals: ratioed stages rest in the power-down state
+       whenever their VDDL input is low or absent (``level_shifter``).
      - rows pd_current and pd_base, each over a second phase at VDDL = 0 V, and own row
        wake_vdd_first, whose bench holds VDD up for 20 ns before VDDL arrives
    * - 6
@@ -98,15 +100,15 @@ Second review
        so a 1 GHz step check hides steps of only 2.4 dB there.
      - Partly fixed. Each degeneration branch is a T with its switch in the middle, sized to
        its branch, which cuts the emitter capacitance. The worst step error across the band
-       is still above 1 dB and stays open.
-     - own row gain_step_wide (steps bench, 100 MHz to 3 GHz), listed as pending with its best
-       figure
+       stayed above 1 dB until npn tails took the nmos drains off the emitters (review of the
+       first cut, repair 5); it is now met.
+     - own row gain_step_wide (steps bench, 100 MHz to 3 GHz)
    * - 3
      - With PD low while a supply arrives, the sequencer is never reset, so READY can be high
        while the bias is still settling.
      - Held, and resolved by a rule: PD must be high until VDD and VDDL are both in range, and
-       raised again after either is lost (README, Pins). The VDDL-present detector holds the
-       macro off while VDDL is missing.
+       raised again after either is lost (README, Pins). The level shifter's ratioed stages
+       hold the macro off while VDDL is missing.
      - own rows wake_vdd_first and wake_vddl_first (benches of the same names): each supply
        first by 20 ns, PD high during the ramps, with the transistor-level sequencer and CLK
        running
@@ -119,3 +121,74 @@ Second review
        CI).
      - rows wake_up and function, and own rows wake_vdd_first and wake_vddl_first: every wake
        bench drives the inputs through 100 pF per pin, discharged at the start
+
+
+Review of the first cut
+-----------------------
+
+A third review read the first cut's netlists and ran the operating points of every device, the
+wake-up waveforms, the noise benches against a direct multi-impedance noise fit, and 19
+crossings of process, passives, supply and temperature, all on the schematic. Each repair below
+names its failing case, its fix and what covers it; the design notes give the runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 36 30
+
+   * - #
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - The noise sources were at 317 K, not 290 K: an instance temperature on a resistor adds
+       300.15 K in ngspice-45. Every noise figure read about 0.2 dB high.
+     - Sources at ``temp=-10.15``; each noise bench prints its own source's noise temperature.
+     - own rows source_temperature (noise) and source_temperature_noiseparam (noiseparam) at
+       every corner; tests/test_noiseparam_bench.py, a lone resistor at 290 K
+   * - 2
+     - The extractor's N was Rn/Z0 (0.447 at typical against Rn Gopt = 0.296), so its bound on
+       Tmin was loose.
+     - The N form of Te; rn_ohm printed beside n.
+     - tests/test_noiseparam_bench.py: synthetic N-form data (N within 2 %) and a resistive
+       two-port through the real decks (Tmin within 2 %, N within 5 %, Gopt within 0.02)
+   * - 3
+     - Wake-up overstresses the input pair, the followers, the follower tails and the bias
+       helper: above 1.5 V while carrying current.
+     - Every wake bench probes every npn13G2. Not mended: three attempts are recorded in the
+       design notes; the stage-ordered wake-up that holds the row (1.45 V at typical) left the
+       power-down operating point unsolved in ngspice and is not in the circuits.
+     - own rows wake_vce, wake_vdd_first_vce and wake_vddl_first_vce, pending with their best
+       figures; the pending row wake_follower_vce went
+   * - 4
+     - Load resistors above the rppd current density, 1.44 to 1.49 mA/um at rest.
+     - Loads widened; one run with the kit's resistor self-heating on, outside CI (design
+       notes).
+     - own row rppd_density (op, at rest and over the tone steps) at every corner
+   * - 5
+     - Tails 19 % low at ss_hot; the reference legs did not share the tails' VDS.
+     - npn13G2 tails with 0.15 V of emitter degeneration, copies of one reference leg with the
+       same degeneration. The level shifter lost its latches and VDDL detector for ratioed
+       stages, because with them the operating point of the npn bias was not found at some
+       corners and samples.
+     - own row bias_error (op) at every corner; gain_step_wide rerun and now met
+   * - 6
+     - Crossings that miss: gain at slow transistors with low resistors, VCE at fast and hot
+       with high resistors, and the op bench stopping before 10 dB past compression.
+     - The bias repair, degeneration branches with 1 dB more gain at code 11, a 45 ohm
+       common-mode drop in the gain stage.
+     - signoff/crossings.toml: rows crossing_gain, crossing_tone and crossing_vce at their own
+       four corners
+   * - 7
+     - The drift of the noise optimum was printed at typical only.
+     - Printed at every corner, with NF - NFmin (nf_excess_db); the README gives the table.
+     - own stretch row gamma_match_corners (noiseparam) at every corner
+   * - 8
+     - The shunt-feedback loop's own stability was not shown; mu judges only the ports.
+     - Middlebrook's double injection at the pair's collectors, differential and common mode,
+       matched, 200 ohm and coupled sources, 10 MHz to 50 GHz.
+     - own row feedback_margin (loop) at every corner, and tests/test_loop.py
+   * - 9
+     - CI spent 110 of 182 core-minutes on the eight supply-order wake runs.
+     - Supply-order runs end 100 ns after PD falls; a time table per bench and corner in the
+       design notes.
+     - the time table in the design notes

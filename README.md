@@ -21,7 +21,7 @@ optimum is measured with the wide-band frequency-variation method (Hu and Sang).
             └──────▲────────────────────│────────────┘      │
                    │ EN, BST            │                   │
             ┌──────┴────────────────────┴───────────────────┴──┐
-            │ level_shifter, VDDL to VDD, with VDDL detector    │
+            │ level_shifter, VDDL to VDD, ratioed, stateless    │
             └──────▲────────────────────────────▲──────────────┘
                    │ BIAS_ON, BOOST, CLAMP      │ T1..T3
             ┌──────┴──────┐              ┌──────┴──────┐
@@ -105,9 +105,9 @@ typical on the schematic outside CI, took 108 ns to wake. A
 100 pF coupling capacitor costs 0.1 dB at 100 MHz between 100 Ω differential terminations
 (by hand calculation).
 
-While VDDL is below 0.73 to 0.85 V (over the corners), a detector in the VDD domain holds the
-macro in power-down whatever its control latches held before. It releases within 11 ns of
-VDDL arriving.
+The level shifter passes BIAS_ON, BOOST and CLAMP through ratioed stages that hold no state:
+each is an nmos driven from VDDL against a weak pmos, so with VDDL absent every one of them rests
+in the power-down state (amplifier off, clamp on), whatever VDD does.
 
 ## Design
 
@@ -122,10 +122,14 @@ The output buffer is a pair of npn13G2 emitter followers whose collectors share 
 rail 0.58 V below VDD, so that no biased transistor sees more than 1.5 V even in overload. An
 sg13_hv_pmos between the follower bases clamps the output while the bias settles.
 
-The bias distributor mirrors IREF into every tail. In power-down its series switch opens and
-IREF is tied to VDD, the gate lines are pulled to VSS, the load rails are cut by sg13_hv_pmos
-headers and every base is pulled low. While BOOST is high a tenfold current drives a tenfold
-diode, so the gate lines charge about eleven times faster towards their final voltage.
+The bias distributor copies IREF into every tail. Each tail is an npn13G2 with 0.15 V of rppd
+emitter degeneration at 500 µA per emitter, a copy of one reference leg with the same
+degeneration, so the tail currents follow IREF through matched VBE and resistor ratios
+(within 3.2 % over the corners). A diode holds the reference leg's collector near the tails'
+collector voltage, and an npn13G2 helper supplies the tails' base current. In power-down the
+reference's series switch opens and IREF is tied to VDD, the base line is pulled to VSS, the
+load rails are cut by sg13_hv_pmos headers and every base is pulled low. The BOOST input and
+the shifter's BST outputs are kept for the wake-up path but drive nothing at present.
 
 The sequencer (`rtl/sequencer.sv`) gates CLK with a kit clock-gate cell while PD is high,
 synchronises PD through two flip-flops and counts. BOOST falls on the 4th rising CLK edge after
