@@ -5,17 +5,22 @@ ALG Shunt VGA wake-up from power-down with the sequencer
 .include coupled_source.inc
 .param tone_amplitude=10m
 
-vdd vdd 0 {vdd}
-vddl vddl 0 {vlogic}
+* both supplies ramp up together in 10 ns with PD high, so that the run reaches the power-down
+* state by transient: ngspice's operating point of the power-down state, with every node that
+* only junctions reach, was not found at some corners (design notes)
+vdd vdd 0 pwl(0 0 10n {vdd})
+vddl vddl 0 pwl(0 0 10n {vlogic})
 .include iref.inc
 
-* 200 MHz clock and PD, 50 ps edges behind 50 ohm
-vclock clocksrc 0 pulse(0 {vlogic} 1n 50p 50p 2.45n 5n)
+* 200 MHz clock and PD from the VDDL domain, 50 ps edges behind 50 ohm; PD falls at 50 ns
+vclockshape clockshape 0 pulse(0 1 1n 50p 50p 2.45n 5n)
+bclock clocksrc 0 v=v(vddl)*v(clockshape)
 rclock clocksrc clock 50
-vpd pdsrc 0 pwl(0 {vlogic} 20n {vlogic} 20.05n 0)
+vpdshape pdshape 0 pwl(0 1 50n 1 50.05n 0)
+bpd pdsrc 0 v=v(vddl)*v(pdshape)
 rpd pdsrc pd 50
-vg1 g1src 0 {vlogic*floor(gain_code/2)}
-vg0 g0src 0 {vlogic*(gain_code-2*floor(gain_code/2))}
+bg1 g1src 0 v=v(vddl)*floor(gain_code/2)
+bg0 g0src 0 v=v(vddl)*(gain_code-2*floor(gain_code/2))
 rg1 g1src g1 1k
 rg0 g0src g0 1k
 
@@ -26,5 +31,6 @@ rsource src p 100
 xsequencer clock pd bias_on boost clamp ready vddl 0 sequencer_cosim
 xdut pinp pinn outp outn g1 g0 bias_on boost clamp iref vdd vddl 0 algshuntvga
 
-.tran 5p 200n 0 10p
+* ends 100 ns after PD falls
+.tran 5p 150n 0 10p
 .end

@@ -33,9 +33,9 @@ xqr X BIAS EREF VSS npn13G2 Nx=1
 xrr EREF VSS VSS rppd w=1u l=0.89u
 
 * helper supplies the tails' base current
-* its collector resistor keeps its VCE under 1.5 V at the highest supply
-xqh HC Y BIAS VSS npn13G2 Nx=1
-xrh VDD HC VSS rppd w=1u l=5.5u
+* an sg13_hv_nmos follower: an npn13G2 here turned on with its collector near VDD, above 1.5 V,
+* and the wake-up transient stalled on it at ss_cold
+xqh VDD Y BIAS VSS sg13_hv_nmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 xrb BIAS VSS VSS rppd w=1u l=13u
 
 * power-down, lines to their off rails
@@ -52,5 +52,5 @@ cw1 BIAS VSS 100f
 cw2 VP VSS 10f
 cw3 NREF VSS 5f
 
-.nodeset v(xdy.t)=0 v(xqr.t)=0 v(xqh.t)=0 v(BIAS)=1.0 v(Y)=1.8 v(X)=1.0 v(VP)=1.5 v(NREF)=1.1
+.nodeset v(xdy.t)=0 v(xqr.t)=0 v(BIAS)=1.0 v(Y)=1.8 v(X)=1.0 v(VP)=1.5 v(NREF)=1.1
 .ends bias_distributor
