@@ -34,8 +34,9 @@ xrr EREF VSS VSS rppd w=1u l=0.89u
 
 * helper supplies the tails' base current
 * an sg13_hv_nmos follower: an npn13G2 here turned on with its collector near VDD, above 1.5 V,
-* and the wake-up transient stalled on it at ss_cold
-xqh VDD Y BIAS VSS sg13_hv_nmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+* and the wake-up transient stalled on it at ss_cold; 160 um keeps its VGS near threshold, so
+* that the 5x reference pmos above Y stays in saturation at ss_hot
+xqh VDD Y BIAS VSS sg13_hv_nmos w=160u l=0.45u ng=16 as=40.3p ad=37.6p ps=214.72u pd=194.12u
 xrb BIAS VSS VSS rppd w=1u l=13u
 
 * power-down, lines to their off rails

@@ -272,12 +272,24 @@ Wake-up overstress, three attempts
       nodes the active-state counts were 0 of 50 and 2 of 150, but the power bench's
       operating point in power-down, with the transistor-level sequencer, no longer converged
       at typical, and which small change fixed it varied from case to case.
-   3. Enables at the release of power-down, as in the first cut, with the npn helper: kept,
-      because every bench converges. wake_vce reads 2.48 V at typical and stays pending.
+   3. Enables at the release of power-down, as in the first cut, with the bias helper an
+      sg13_hv_nmos follower: kept, because every bench converges. wake_vce stays pending with
+      the figures of signoff/pending; the input pair while the coupling capacitors charge and
+      the follower tails remain.
 
    The stage order of attempt 2 is the design that holds the row; what it lacks is an
-   operating point that ngspice finds at every state. It is kept outside the repository's
-   circuits.
+   operating point that ngspice finds at every state. It is not in the circuits.
+
+Power-down operating point and the wake bench
+   After the return to attempt 3, the first clean-clone CI run stopped on the wake bench at
+   ss_cold: its operating point in power-down was not found, with ngspice in trouble at the
+   reference diode. The reference collector and the input stage's tail node are reached only
+   through junctions in power-down; each now has a 1 um pull-down on EN_B. The next run
+   stopped at ss_hot on the same operating point, and at ss_cold in the transient, 23.5 ns
+   after PD fell, on the npn13G2 bias helper as its base line rose. The helper is now an
+   sg13_hv_nmos follower, and the wake bench reaches power-down as the supply-order benches do,
+   by ramping both supplies in 10 ns with PD high, PD falling at 50 ns and the run ending
+   100 ns later, instead of by an operating point.
 
 Crossings of the ranges, second cut
    ``signoff run signoff/crossings.toml`` holds the rows that missed at four crossings on the

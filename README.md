@@ -126,7 +126,7 @@ The bias distributor copies IREF into every tail. Each tail is an npn13G2 with 0
 emitter degeneration at 500 µA per emitter, a copy of one reference leg with the same
 degeneration, so the tail currents follow IREF through matched VBE and resistor ratios
 (within 3.2 % over the corners). A diode holds the reference leg's collector near the tails'
-collector voltage, and an npn13G2 helper supplies the tails' base current. In power-down the
+collector voltage, and an sg13_hv_nmos follower supplies the tails' base current. In power-down the
 reference's series switch opens and IREF is tied to VDD, the base line is pulled to VSS, the
 load rails are cut by sg13_hv_pmos headers and every base is pulled low. The BOOST input and
 the shifter's BST outputs are kept for the wake-up path but drive nothing at present.
