@@ -34,24 +34,39 @@ optimum is measured with the wide-band frequency-variation method (Hu and Sang).
 
 | Row | Limit | Typical (tt) | Worst | At |
 |---|---|---|---|---|
-| Gain at code 11, \|Sdd21\| into 100 Ω | ≥ 18 dB | 21.1 dB | 19.6 dB | ss_hot |
-| −3 dB bandwidth at code 11 | ≥ 3 GHz | 10.5 GHz | 8.9 GHz | ss_hot |
-| Worst S11, 100 MHz to 3 GHz, every code | ≤ −10 dB | −18.1 dB | −14.4 dB | ss_hot |
-| Gain step error at 1 GHz | ≤ 1 dB | 0.20 dB | 0.72 dB | ss_hot |
-| Gain step error, 100 MHz to 3 GHz (own row) | ≤ 1 dB | 1.15 dB | 2.01 dB | ss_hot, **missed** |
-| Noise figure at 1 GHz, code 11 | ≤ 6 dB | 3.05 dB | 3.97 dB | ss_hot |
-| \|Γopt − S11*\| at 1 GHz (stretch) | ≤ 0.2 | 0.138 | | tt only |
-| Lowest μ, 10 MHz to 50 GHz | ≥ 1 | 1.51 | 1.40 | ff_cold |
-| Highest VCE of a biased npn13G2 | ≤ 1.5 V | 1.41 V | 1.42 V | ss_hot |
-| Tone gain after READY, whole chain | ≥ 18 dB | 21.4 dB | 19.9 dB | ss_hot |
-| Wake-up, PD falling to tone within 1 dB | ≤ 100 ns | 58 ns | 59 ns | ss_hot, ss_cold |
+| Gain at code 11, \|Sdd21\| into 100 Ω | ≥ 18 dB | 21.7 dB | 21.3 dB | ff_cold |
+| −3 dB bandwidth at code 11 | ≥ 3 GHz | 10.1 GHz | 8.1 GHz | ss_hot |
+| Worst S11, 100 MHz to 3 GHz, every code | ≤ −10 dB | −18.6 dB | −16.8 dB | ss_hot |
+| Gain step error at 1 GHz | ≤ 1 dB | 0.46 dB | 0.51 dB | ff_cold |
+| Gain step error, 100 MHz to 3 GHz (own row) | ≤ 1 dB | 0.62 dB | 0.82 dB | ss_hot |
+| Noise figure at 1 GHz, code 11 | ≤ 6 dB | 2.85 dB | 3.52 dB | ss_hot |
+| \|Γopt − S11*\| at 1 GHz (stretch, and own stretch row at every corner) | ≤ 0.2 | 0.145 | 0.166 | ss_cold |
+| Lowest μ, 10 MHz to 50 GHz | ≥ 1 | 1.46 | 1.40 | ff_cold |
+| Input-stage loop, smallest \|1 + T\| (own row) | ≥ 0.5 | 0.94 | 0.91 | ss_hot |
+| Highest VCE of a biased npn13G2 | ≤ 1.5 V | 1.39 V | 1.45 V | ss_hot |
+| Highest VCE of a biased npn13G2 during wake-up (own rows) | ≤ 1.5 V | 2.01 V | 2.41 V | ss_hot, **missed** |
+| Highest rppd current density (own row) | ≤ 1.2 mA/µm | 0.76 mA/µm | 0.89 mA/µm | ss_hot |
+| Tail current against its ratio of IREF (own row) | ≤ 5 % | 0.56 % | 3.58 % | ss_hot |
+| Tone gain after READY, whole chain | ≥ 18 dB | 22.4 dB | 22.1 dB | ff_cold |
+| Wake-up, PD falling to tone within 1 dB | ≤ 100 ns | 58 ns | 58 ns | every corner |
 | Wake-up after VDD first / VDDL first (own rows) | ≤ 100 ns | 58 / 58 ns | 59 / 59 ns | ss_hot, ss_cold |
-| Power-down current, VDD + VDDL + IREF | ≤ 20 µA | | 8.3 µA | ff_cold, 100 C |
+| Power-down current, VDD + VDDL + IREF | ≤ 20 µA | | 3.3 µA | ff_cold, 100 C |
 | Highest base voltage in power-down, 1 µA forced | ≤ 0.1 V | 4.0 mV | 5.7 mV | ss_hot |
-| Active power | ≤ 90 mW | 60.5 mW | | tt only |
-| Gain at code 11 over 30 mismatch samples | ≥ 18 dB | 20.5 dB (lowest) | | tt only |
-| Output offset, sigma of 30 samples (reported) | | 21.8 mV | | tt only |
-| Output 1 dB compression (stretch) | ≥ 0.6 Vppd | 0.95 Vppd | 0.82 Vppd | ss_cold |
+| Active power | ≤ 90 mW | 65.2 mW | | tt only |
+| Gain at code 11 over 30 mismatch samples | ≥ 18 dB | 21.1 dB (lowest) | | tt only |
+| Output offset, sigma of 30 samples (reported) | | 31.4 mV | | tt only |
+| Output 1 dB compression (stretch) | ≥ 0.6 Vppd | 0.99 Vppd | 0.76 Vppd | ss_hot |
+
+The noise optimum against the conjugate of S11 at 1 GHz, code 11, from the noiseparam bench
+(frequency-variation method) of the same run, schematic. NFmin is 10 log(1 + Tmin/290 K); NF is
+NFmin plus the printed NF − NFmin (nf_excess_db), with the 100 Ω differential source.
+
+| Corner | Γopt | S11* | \|Γopt − S11*\| | NFmin | NF |
+|---|---|---|---|---|---|
+| tt | 0.195 ∠ 7.5° | 0.062 ∠ 37.4° | 0.145 | 2.74 dB | 2.85 dB |
+| ss_hot | 0.237 ∠ 7.0° | 0.096 ∠ 26.9° | 0.151 | 3.34 dB | 3.52 dB |
+| ss_cold | 0.248 ∠ 6.4° | 0.091 ∠ 27.7° | 0.166 | 2.48 dB | 2.64 dB |
+| ff_cold | 0.139 ∠ 9.0° | 0.033 ∠ 72.6° | 0.128 | 2.35 dB | 2.40 dB |
 
 Every figure comes from one run of `signoff run signoff/algshuntvga.toml` on the schematic:
 the hand-written SPICE blocks with junction areas and estimated wire loads, the sequencer
@@ -59,7 +74,9 @@ synthesised to kit cells (or run in Icarus through d_cosim in the wake bench). N
 an extracted layout or from the model, neither of which exists yet. [doc/results.md](doc/results.md)
 gives every row at every corner, and [doc/datasheet.md](doc/datasheet.md) the curves. The run
 ends in SIGNOFF OPEN: the model, the logic benches and the sequencer's flow are not built yet,
-and the wide-band step row is missed. `signoff/pending` lists each of them.
+and the wake-up VCE rows are missed. `signoff/pending` lists each of them. The crossings of
+process, passives, supply and temperature that missed on the first cut are held by
+`signoff run signoff/crossings.toml`, which ends in SIGNOFF PASS.
 
 ## Use
 
