@@ -204,7 +204,8 @@ Tails 19 % low at ss_hot
    did not share their VDS. Every tail is now an npn13G2 with emitter degeneration of 0.15 V,
    a copy at 500 uA per emitter of one reference leg with the same degeneration, whose collector
    a diode holds near the tails' collector voltage. The largest departure from the ratio of IREF
-   (row bias_error) is 1.0 % at typical, 2.7 % at ss_hot, 1.2 % at ss_cold and 3.2 % at ff_cold.
+   (row bias_error) is 0.56 % at typical, 3.58 % at ss_hot, 2.08 % at ss_cold and 3.34 % at ff_cold
+   in the last CI run, with the nmos helper of the later entries.
    An npn tail puts a few fF on each gain-stage emitter where the nmos put about 100 fF.
 
 Operating point unsolved with the npn13G2 bias loop
@@ -220,8 +221,10 @@ Operating point unsolved with the npn13G2 bias loop
    (an nmos from VDDL against a weak always-on pmos) that hold no state and rest in the
    power-down state when VDDL is absent, so the detector went; only the thermometer bits keep
    latches, whose state does not matter while the amplifier is off. Power-down current fell
-   from 6.6 to 2.5 uA at typical and 100 C. All 50 nominal runs and 150 samples now converge
-   by Newton iteration without gmin or source stepping. The transient fallback itself cannot
+   from 6.6 to 2.5 uA at typical and 100 C. With the shifter alone changed, all 50 nominal
+   runs and 150 samples converged by Newton iteration without gmin or source stepping; with
+   the final circuit (the later entries) the 50 nominal runs converge, and of the 150 samples
+   of the 40 um helper one at ff and 100 C, outside the sign-off corners, did not. The transient fallback itself cannot
    be switched off from the deck (an ``optran`` line with a zero stop time is reported as an
    error and the default still runs), so a bench whose operating point falls back would not
    fail by itself; the counts above are what stands against it.
@@ -233,13 +236,13 @@ Gain steps of 7.5 dB after the npn tails
    half of each its switch, with code 11 about 1 dB higher than before for the crossings. The
    fixed branch sits 0.4 dB high, so that the first step reads 6.4 dB at 1 GHz and falls to
    5.5 dB at 3 GHz. The wide-band step row (gain_step_wide), pending after three attempts on
-   the first cut, now reads 0.62 dB at typical and 0.88 dB at ss_hot: the capacitance that
+   the first cut, now reads 0.62 dB at typical and 0.82 dB at ss_hot in CI: the capacitance that
    lifted code 00 towards 3 GHz was the nmos tails' drains.
 
 Load resistors above the rppd current density
    The gain-stage loads carried 1.44 to 1.49 mA/um at rest and the follower collector resistor
    1.43 to 1.47 mA/um. All loads were widened (input 10 um, gain 8 um, follower collector
-   16 um). The highest density (row rppd_density) is 0.75 mA/um at typical and 0.91 mA/um at
+   16 um). The highest density (row rppd_density) is 0.76 mA/um at typical and 0.89 mA/um at
    ss_hot, in the follower collector resistor.
 
    One run outside CI set ``sw_et=1`` (the kit's resistor self-heating) on every rppd, with the
@@ -251,7 +254,7 @@ Load resistors above the rppd current density
 Gain-stage VCE in overload at ss_hot
    After the branch change, op at ss_hot and code 11 read 1.546 V on the gain stage's xq1 at
    the last tone step, 10 dB past compression. The gain stage's common-mode drop went from 30
-   to 45 ohm, which lowers its rail by 0.09 V: 1.456 V (now on a follower). The cost is
+   to 45 ohm, which lowers its rail by 0.09 V: 1.45 V in CI (now on a follower). The cost is
    headroom at the output: at ss_hot the outputs rest at 0.44 V, so the follower tails sit
    0.29 V above their degeneration; their current is still within 2.7 % of its ratio.
 
@@ -333,3 +336,115 @@ Crossings of the ranges, second cut
    the branches' 1 dB; the VCE from the lower collectors of the widened loads. The op bench
    now steps on until it has gone 10 dB past compression (51 or 61 steps where compression
    comes late), and completed every code at ff_wcs_hot.
+
+CI time
+   The last clean-clone run of ``.ci/run`` took 10 min 34 s on 8 cores and 69 core-minutes
+   (user and system time of every process). Seconds per bench and corner below are from the
+   file times of that run's folders, summed over a bench's codes and samples (runs in
+   brackets); they overlap, as the sign-off runs several at once.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench
+        - tt
+        - ss_hot
+        - ss_cold
+        - ff_cold
+      * - ac
+        - 40 (34)
+        - 10 (4)
+        - 7 (4)
+        - 7 (4)
+
+      * - steps
+        - 3
+        - 5
+        - 3
+        - 3
+
+      * - noise
+        - 1
+        - 1
+        - 1
+        - 1
+
+      * - noiseparam
+        - 6
+        - 5
+        - 3
+        - 3
+
+      * - stab
+        - 7 (2)
+        - 12 (2)
+        - 6 (2)
+        - 6 (2)
+
+      * - op
+        - 164 (4)
+        - 173 (4)
+        - 141 (4)
+        - 135 (4)
+
+      * - p1db
+        - 52
+        - 47
+        - 41
+        - 44
+
+      * - loop
+        - 8
+        - 12
+        - 8
+        - 8
+
+      * - wake
+        - 52
+        - 51
+        - 46
+        - 46
+
+      * - wake_vdd_first
+        - 195
+        - 201
+        - 184
+        - 186
+
+      * - wake_vddl_first
+        - 185
+        - 188
+        - 190
+        - 181
+
+      * - pdbase
+        - 170
+        - 175
+        - 172
+        - 184
+
+      * - pd
+        -
+        -
+        -
+        - 191
+
+      * - power
+        - 205
+        -
+        -
+        -
+
+      * - offset
+        - 26 (30)
+        -
+        -
+        -
+
+
+   The crossings configuration adds ac (3 s), op (342 s over eight runs) and wake (49 s). The
+   supply-order runs now end 100 ns after PD falls and take about 3 minutes each, against 13 to
+   14 minutes on the first cut, so all eight take about 25 core-minutes of the 69. The drawn
+   core will rerun every row on extracted netlists; if they cost twice the schematic, the spec
+   check comes to about 140 core-minutes of the 240, which leaves room for the model's block
+   runs and the logic benches.
