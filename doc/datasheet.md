@@ -28,41 +28,46 @@ The README's results table gives the typical and worst figure of every row, and
 signoff/algshuntvga.toml`. The corners are tt (2.5 V, 27 C), ss_hot (2.375 V, 100 C, passives
 and HBT at wcs), ss_cold (2.375 V, −20 C, wcs) and ff_cold (2.625 V, −20 C, bcs).
 
-Gain at code 11 is 19.6 to 21.9 dB over the corners, with −3 dB bandwidth of 8.9 GHz or more.
-The four codes sit 6 dB apart within 0.72 dB at 1 GHz. Towards 3 GHz the lower codes rise
-(see the gain curves), so that the worst step error across the band is 2.0 dB at ss_hot.
+Gain at code 11 is 21.3 to 22.0 dB over the corners, with −3 dB bandwidth of 8.1 GHz or more.
+The four codes sit 6 dB apart within 0.51 dB at 1 GHz, and within 0.82 dB from 100 MHz to
+3 GHz (steps bench, schematic, last sign-off run).
 
 ## Noise parameters
 
 From the noiseparam bench (wide-band frequency-variation method, matched and mismatched
-source, 0.5 to 6 GHz) at 1 GHz and code 11. The tt column is from the sign-off run, the others
-from `signoff sim signoff/algshuntvga.toml noiseparam --corner CORNER` on the same sources.
+source, 0.5 to 6 GHz) at 1 GHz and code 11, all four corners from the last sign-off run on the
+schematic. N is Rn·Gopt.
 
 | Quantity | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| Tmin (K) | 281 | 396 | 250 | 221 |
-| N | 0.447 | 0.722 | 0.441 | 0.301 |
-| \|Γopt\| | 0.204 | 0.266 | 0.258 | 0.138 |
-| ∠Γopt (deg) | 7.2 | 6.8 | 6.3 | 8.8 |
-| \|S11\| | 0.076 | 0.162 | 0.111 | 0.032 |
-| ∠S11 (deg) | −30.5 | −17.3 | −23.4 | −105.6 |
-| \|Γopt − S11*\| | 0.138 | 0.111 | 0.155 | 0.145 |
+| Tmin (K) | 255 | 335 | 223 | 208 |
+| N | 0.297 | 0.391 | 0.261 | 0.241 |
+| Rn (Ω) | 44.0 | 63.4 | 43.2 | 31.8 |
+| \|Γopt\| | 0.195 | 0.237 | 0.248 | 0.139 |
+| ∠Γopt (deg) | 7.5 | 7.0 | 6.4 | 9.0 |
+| \|S11\| | 0.062 | 0.096 | 0.091 | 0.033 |
+| ∠S11 (deg) | −37.4 | −26.9 | −27.7 | −72.6 |
+| \|Γopt − S11*\| | 0.145 | 0.151 | 0.166 | 0.128 |
 
-The optimum stays within 0.16 of the conjugate of S11 at every corner. The noise figure with a
-100 Ω differential source is 2.5 to 4.0 dB.
+The optimum stays within 0.17 of the conjugate of S11 at every corner (0.128 to 0.166). The
+noise figure with a 100 Ω differential source is 2.40 to 3.52 dB (noise and noiseparam benches,
+schematic, last sign-off run).
+
 
 ## Power-down and wake-up
 
-In power-down the macro draws 8.3 µA from VDD, VDDL and IREF together at ff_cold and 100 C,
-with CLK running at 200 MHz into the transistor-level sequencer. Most of it is the VDDL-present
-detector (about 5 µA from VDD) and the clock pin of the sequencer's clock gate. With VDDL at
-0 V the current falls to 0.05 µA.
+In power-down the macro draws 3.3 µA from VDD, VDDL and IREF together at ff_cold and 100 C,
+with CLK running at 200 MHz into the transistor-level sequencer (pd bench, schematic, last
+sign-off run). The level shifter has no VDDL-present detector any more; its ratioed stages
+draw current only while their input is high, which is never the case in power-down.
 
 After PD falls, BOOST falls on the 4th CLK edge and READY rises on the 12th, 56.2 to 56.6 ns
 later. The tone at the output is within 1 dB of its final amplitude 58 to 59 ns after PD
 falls at every corner, also after either supply order, with the inputs driven through 100 pF
-coupling capacitors. While a follower turns on it briefly carries about 30 µA at up to 2.6 V
-of VCE; this is listed as open.
+coupling capacitors (wake benches, schematic). During wake-up the input pair, while the
+coupling capacitors charge, and the follower tails pass 1.5 V of VCE while carrying current:
+1.92 to 2.41 V over the corners; the rows wake_vce, wake_vdd_first_vce and wake_vddl_first_vce
+are listed as open.
 
 ## Curves
 
