@@ -4,12 +4,14 @@ PYTHON := $(VENV)/bin/python
 CELL_MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+BLOCKS := input_stage gain_stage
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup rtl test signoff check plots clean
+.PHONY: setup rtl layout test signoff check plots clean
 
-setup: $(VENV)/ready rtl
+setup: $(VENV)/ready rtl layout
 
 $(VENV)/ready: requirements.txt
 	$(PYTHON_VERSION) -m venv $(VENV)
@@ -21,6 +23,12 @@ rtl: build/rtl/sequencer.vvp build/rtl/sequencer.spice
 build/rtl/sequencer.vvp: rtl/sequencer.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -s sequencer -o $@ rtl/sequencer.sv $(CELL_MODELS)/sg13g2_stdcell.v $(CELL_MODELS)/sg13g2_udp.v
+
+layout: $(BLOCKS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py layout/kit.py
+	mkdir -p build/gds
+	$(KLAYOUT_PYTHON) layout/$*.py $@
 
 build/rtl/sequencer.spice: rtl/sequencer.sv flow/sequencer_netlist.py
 	mkdir -p build/rtl

@@ -18,12 +18,17 @@ xrcm SWITCHED RAIL VSS rppd w=20u l=3.2u
 xhdr1 SWITCHED EN_B VDD VDD sg13_hv_pmos w=300u l=0.45u ng=30 as=60p ad=57p ps=332u pd=311.4u
 xhdr2 SWITCHED EN_B VDD VDD sg13_hv_pmos w=300u l=0.45u ng=30 as=60p ad=57p ps=332u pd=311.4u
 
-* tails, 30 units of IREF a side, each a copy of the reference leg with six emitters
+* tails, 30 units of IREF a side, each two copies of the reference leg with three emitters,
+* drawn in common centroid
 * a few fF of collector on each emitter, where an nmos tail put about 100 fF
-xt1 E1 BIAS ET1 VSS npn13G2 Nx=6
-xt2 E2 BIAS ET2 VSS npn13G2 Nx=6
-xre1 ET1 VSS VSS rppd w=6u l=0.89u
-xre2 ET2 VSS VSS rppd w=6u l=0.89u
+xt1a E1 BIAS ET1A VSS npn13G2 Nx=3
+xt1b E1 BIAS ET1B VSS npn13G2 Nx=3
+xt2a E2 BIAS ET2A VSS npn13G2 Nx=3
+xt2b E2 BIAS ET2B VSS npn13G2 Nx=3
+xre1a ET1A VSS VSS rppd w=3u l=0.89u
+xre1b ET1B VSS VSS rppd w=3u l=0.89u
+xre2a ET2A VSS VSS rppd w=3u l=0.89u
+xre2b ET2B VSS VSS rppd w=3u l=0.89u
 
 * degeneration, one branch per thermometer bit
 * half of every branch, the fixed one too, is its switch, so a change of on-resistance scales
@@ -52,13 +57,7 @@ xr3a E1 M3A VSS rppd w=5u l=0.54u
 xs3 M3A S3 M3B VSS sg13_hv_nmos w=42.6u l=0.45u ng=4 as=11.29p ad=8.094p ps=65.42u pd=44.12u
 xr3b M3B E2 VSS rppd w=5u l=0.54u
 
-* estimated wire load
-cw1 E1 VSS 6f
-cw2 E2 VSS 6f
-cw3 OUTP VSS 6f
-cw4 OUTN VSS 6f
-cw5 RAIL VSS 10f
 
 .nodeset v(E1)=1.05 v(E2)=1.05 v(OUTP)=1.85 v(OUTN)=1.85 v(RAIL)=2.3 v(SWITCHED)=2.4
-.nodeset v(xt1.t)=0 v(xt2.t)=0 v(xq1.t)=0 v(xq2.t)=0
+.nodeset v(xt1a.t)=0 v(xt1b.t)=0 v(xt2a.t)=0 v(xt2b.t)=0 v(xq1.t)=0 v(xq2.t)=0
 .ends gain_stage

@@ -38,13 +38,6 @@ xtlpd TAIL EN_B VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68
 xpd1 INP EN_B VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpd2 INN EN_B VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* estimated wire load
-cw1 INP VSS 8f
-cw2 INN VSS 8f
-cw3 OUTP VSS 6f
-cw4 OUTN VSS 6f
-cw5 TAIL VSS 5f
-cw6 RAIL VSS 10f
 
 .nodeset v(INP)=1.9 v(INN)=1.9 v(OUTP)=1.9 v(OUTN)=1.9 v(TAIL)=1.1 v(RAIL)=2.2 v(SWITCHED)=2.4
 .nodeset v(xt1.t)=0 v(xt2.t)=0 v(xq1a.t)=0 v(xq1b.t)=0 v(xq2a.t)=0 v(xq2b.t)=0
