@@ -9,7 +9,7 @@ BLOCKS := input_stage gain_stage
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup rtl layout test signoff check plots clean
+.PHONY: setup rtl layout rules test signoff check plots clean
 
 setup: $(VENV)/ready rtl layout
 
@@ -34,7 +34,11 @@ build/rtl/sequencer.spice: rtl/sequencer.sv flow/sequencer_netlist.py
 	mkdir -p build/rtl
 	$(PYTHON) flow/sequencer_netlist.py
 
-test: setup
+# the project's own measure of LU.b and the wide-line spacing rules on the drawn blocks
+rules: layout
+	for block in $(BLOCKS); do $(PYTHON) layout/rules.py build/gds/$$block.gds || exit 1; done
+
+test: setup rules
 	$(PYTHON) -m pytest -q tests
 
 signoff: setup
