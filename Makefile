@@ -49,6 +49,7 @@ check: test signoff
 # datasheet curves, from the run folder of the last sign-off
 plots: setup
 	$(PYTHON) doc/plots.py build/signoff/algshuntvga/spec
+	$(PYTHON) doc/layout_plots.py --width 600 $(foreach block,$(BLOCKS),build/gds/$(block).gds:doc/layout_$(block).png)
 
 clean:
 	rm -rf build

@@ -32,5 +32,8 @@ xsequencer clock pd bias_on boost clamp ready vddl 0 sequencer_cosim
 xdut pinp pinn outp outn g1 g0 bias_on boost clamp iref vdd vddl 0 algshuntvga
 
 * ends 100 ns after PD falls
+* a tighter reltol than the sign-off's 1e-4: with the extracted input stage, the step control
+* failed at ss_cold as its tails turned on (timestep too small at 78.6 ns)
+.option reltol=5e-5
 .tran 5p 150n 0 10p
 .end

@@ -448,3 +448,81 @@ CI time
    core will rerun every row on extracted netlists; if they cost twice the schematic, the spec
    check comes to about 140 core-minutes of the 240, which leaves room for the model's block
    runs and the logic benches.
+
+Drawn core
+----------
+
+The input stage and the gain stage are drawn by layout/input_stage.py and layout/gain_stage.py
+on the kit's PCells, checked by the kit's DRC deck and by Magic and netgen as signoff runs them,
+and simulated from Magic's extraction (capacitance only) in every row of the main and crossings
+configurations. The failures below were met while drawing them. Runs are
+``signoff sim signoff/algshuntvga.toml BENCH --corner CORNER`` on the extracted netlists unless
+a line says otherwise.
+
+Gain steps over the band after extraction
+   The first drawing put 19 fF on each of E1 and E2, with 4.3 fF from E1 to E2, where the
+   schematic had assumed 6 fF. Capacitance at the emitters bypasses the 1080 ohm code-00
+   degeneration at high frequency, so code 00 gains more at 3 GHz than the other codes and the
+   first step shrinks (6.62 dB at 100 MHz, 4.73 dB at 3 GHz at typical). The band-wide step
+   error (own row gain_step_wide) went from 0.62 to 1.27 dB at typical. The tail row now sits
+   right under the pair, so only a short link carries the 3 mA tail current, the buses along
+   the degeneration carry no DC and are 0.3 um wide, and E1 and E2 cross once. That brought the
+   emitters to 12.0 and 11.8 fF, with 0.8 fF between them, and the row to 0.93 dB at typical. It
+   still reads 1.28 dB at ss_hot and 1.16 dB at ss_cold, where the first step falls from 6.60 to
+   4.72 dB. Most of what is left is the tails' own collector capacitance. Two more attempts did
+   not close it. Lengthening the fixed branch from 0.79 um to 0.83 and 0.95 um to centre the
+   first step gave 0.89 and 0.93 dB at typical, because the droop grows with the fixed branch.
+   A schematic trial with 40 fF across each t1 branch resistor (ideal capacitors, 12 fF a side
+   added at E1 and E2) helped by 0.16 dB at ss_hot, too little because half of the branch is its
+   switch. The row stays in signoff/pending with its figures. The locked step row at 1 GHz is
+   met at every corner.
+
+Wake bench stopped at ss_cold
+   With the extracted input stage, the wake bench stopped at ss_cold with 'timestep too small'
+   at 78.6 ns, as the input stage's tails turned on (28.6 ns after PD falls). Starting every
+   npn13G2's thermal node at zero, as the schematic's nodesets did, removed ngspice's warning
+   of a NaN in the temperature limiting during the start but not the stop, and trtol=1 did not
+   help either. A maximum step of 5 ps or reltol=5e-5 both carry the run through; the wake
+   deck sets reltol=5e-5, which took 4.7 minutes where 5 ps took 6.5 (copies of the run folder,
+   run once each outside CI).
+
+Block benches with undrawn fixtures
+   A row of a configuration of kind analog fails when its bench holds a listed cell that has no
+   layout, even when the row is on a drawn cell. The block benches need the bias line and, for
+   the gain stage, the output buffer as their load. Both are included from their schematic
+   files as fixtures of the bench and are not listed as cells, so the rows judge the drawn
+   blocks and signoff notes the fixtures' kit devices as devices in no layout.
+
+Via arrays and small shapes
+   The kit's via_stack PCell spaces its columns at 0.48 um once an array is 4 by 4 or larger,
+   not at 0.41 um. The first arrays ran past their plates and joined RAIL to VSS and ET1 to
+   TAIL, which LVS reported. A via centred on an npn13G2 emitter strip lands off the 5 nm grid
+   (via2_drw_Offgrid), and a lone Metal1 to Metal3 stack leaves too small a Metal2 pad (M2.d).
+   The scripts size arrays to the kit's pitch, snap centres to the grid and add a Metal2 patch.
+   Two neighbouring PCells that each draw their own pSD leave a gap below pSD.b (0.31 um), so
+   one pSD box covers both headers and the npn13G2 rings overlap their ties.
+
+Coupling between the two halves
+   The first routing of the input pair, with Metal2 straps under both tracks and no shield, put
+   21 fF between INP and INN and 25 fF between OUTP and OUTN. The tracks now run on Metal3 with
+   a VSS shield between the two nets of a pair, cross at the centre line so that each net has
+   one near and one far device, and reach each device through three short Metal2 fingers. The
+   coupling is 2.0 fF and 6.7 fF, and each half of INP/INN, OUTP/OUTN and ET1/ET2 lies within
+   0.3% of the other.
+
+Emitter balance with split tails
+   With the tails in A B B A order, E1 joins the outer tails and has the longer bar, about 16 um
+   more than E2. Shortening E1 alone left the halves 15% apart, beyond the balance row's 5%.
+   The E2 branch bus runs the whole column, its riser is 1.5 um wide and its bar 2 um tall, so
+   E2 carries about 1 fF more than it needs and the halves lie within 2.1%.
+
+Rules that the kit's deck passes
+   The project measures LU.b and the wide-line spacing rules in layout/rules.py, with a case
+   that breaks each rule and one that keeps it in tests/test_layout_rules.py. Three cases that
+   break a rule pass the kit's deck as signoff runs it (an analog configuration outside the
+   repository holding the three case layouts, ``signoff run --only drc``): an N+ area of which
+   only a part lies beyond 20 um of a tie, because the deck flags an area only when no part of
+   it is in reach; a p+ tie without a contact, which the deck counts as a tie; and two wide
+   Metal5 lines 0.22 um apart, where each line's wide copy shields the other from the space
+   check. signoff/pending holds this as a 'tool:' row, and the project's script runs on both
+   drawn blocks in ``make test``, where it finds no violation.

@@ -23,6 +23,12 @@ def rows_of(paths):
     return rows
 
 
+def drawn_cells(path):
+    """Cells that the configuration simulates from their extracted layouts."""
+    with open(path, "rb") as stream:
+        return sorted(cell["name"] for cell in tomllib.load(stream).get("cell", []) if cell.get("layout"))
+
+
 def worst(values, spec):
     if "min" in spec:
         return min(values)
@@ -45,6 +51,7 @@ def main():
     args = parser.parse_args()
 
     specs = rows_of(["signoff/algshuntvga.limits.toml", "signoff/algshuntvga.toml"])
+    drawn = drawn_cells("signoff/algshuntvga.toml")
     table = defaultdict(lambda: defaultdict(list))
     units = {}
     conditions = defaultdict(set)
@@ -67,7 +74,10 @@ def main():
         "# Results by corner",
         "",
         f"Written by doc/results.py from the values of `{args.run}`. "
-        f"Every figure comes from the {', '.join(sorted(sources))}. "
+        + (f"Every figure comes from the extracted layouts of {' and '.join(drawn)} with the schematics "
+           "of the other blocks (values.csv calls such a mixed netlist "
+           f"{', '.join(sorted(sources))}). " if drawn else f"Every figure comes from the {', '.join(sorted(sources))}. ")
+        + 
         "Where a row runs at several codes or mismatch samples, a corner shows its worst value.",
         "",
         "| Row | Limit | Unit | " + " | ".join(CORNERS) + " |",

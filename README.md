@@ -32,64 +32,103 @@ optimum is measured with the wide-band frequency-variation method (Hu and Sang).
 
 ## Results
 
-| Row | Limit | Typical (tt) | Worst | At |
-|---|---|---|---|---|
-| Gain at code 11, \|Sdd21\| into 100 Ω | ≥ 18 dB | 21.7 dB | 21.3 dB | ff_cold |
-| −3 dB bandwidth at code 11 | ≥ 3 GHz | 10.1 GHz | 8.1 GHz | ss_hot |
-| Worst S11, 100 MHz to 3 GHz, every code | ≤ −10 dB | −18.6 dB | −16.8 dB | ss_hot |
-| Gain step error at 1 GHz | ≤ 1 dB | 0.46 dB | 0.51 dB | ff_cold |
-| Gain step error, 100 MHz to 3 GHz (own row) | ≤ 1 dB | 0.62 dB | 0.82 dB | ss_hot |
-| Noise figure at 1 GHz, code 11 | ≤ 6 dB | 2.85 dB | 3.52 dB | ss_hot |
-| \|Γopt − S11*\| at 1 GHz (stretch, and own stretch row at every corner) | ≤ 0.2 | 0.145 | 0.166 | ss_cold |
-| Lowest μ, 10 MHz to 50 GHz | ≥ 1 | 1.46 | 1.40 | ff_cold |
-| Input-stage loop, smallest \|1 + T\| (own row) | ≥ 0.5 | 0.94 | 0.91 | ss_hot |
-| Highest VCE of a biased npn13G2 | ≤ 1.5 V | 1.39 V | 1.45 V | ss_hot |
-| Highest VCE of a biased npn13G2 during wake-up (own rows) | ≤ 1.5 V | 2.01 V | 2.41 V | ss_hot, **missed** |
-| Highest rppd current density (own row) | ≤ 1.2 mA/µm | 0.76 mA/µm | 0.89 mA/µm | ss_hot |
-| Tail current against its ratio of IREF (own row) | ≤ 5 % | 0.56 % | 3.58 % | ss_hot |
-| Tone gain after READY, whole chain | ≥ 18 dB | 22.4 dB | 22.1 dB | ff_cold |
-| Wake-up, PD falling to tone within 1 dB | ≤ 100 ns | 58 ns | 58 ns | every corner |
-| Wake-up after VDD first / VDDL first (own rows) | ≤ 100 ns | 58 / 58 ns | 59 / 59 ns | ss_hot, ss_cold |
-| Power-down current, VDD + VDDL + IREF | ≤ 20 µA | | 3.3 µA | ff_cold, 100 C |
-| Highest base voltage in power-down, 1 µA forced | ≤ 0.1 V | 4.0 mV | 5.7 mV | ss_hot |
-| Active power | ≤ 90 mW | 65.2 mW | | tt only |
-| Gain at code 11 over 30 mismatch samples | ≥ 18 dB | 21.1 dB (lowest) | | tt only |
-| Output offset, sigma of 30 samples (reported) | | 31.4 mV | | tt only |
-| Output 1 dB compression (stretch) | ≥ 0.6 Vppd | 0.99 Vppd | 0.76 Vppd | ss_hot |
+The input stage and the gain stage are simulated from their extracted layouts, the other blocks
+from their schematics. The last two columns give the schematic figures of the run before the
+layout, with estimated wire loads, so that the layout's cost can be read off.
+
+| Row | Limit | Extracted, tt | Extracted, worst | At | Schematic, tt | Schematic, worst |
+|---|---|---|---|---|---|---|
+| Gain at code 11, \|Sdd21\| into 100 Ω | ≥ 18 dB | 21.6 dB | 21.2 dB | ff_cold | 21.7 dB | 21.3 dB |
+| −3 dB bandwidth at code 11 | ≥ 3 GHz | 9.5 GHz | 7.6 GHz | ss_hot | 10.1 GHz | 8.1 GHz |
+| Worst S11, 100 MHz to 3 GHz, every code | ≤ −10 dB | −19.1 dB | −17.2 dB | ss_hot | −18.6 dB | −16.8 dB |
+| Gain step error at 1 GHz | ≤ 1 dB | 0.39 dB | 0.45 dB | ff_cold | 0.46 dB | 0.51 dB |
+| Gain step error, 100 MHz to 3 GHz (own row) | ≤ 1 dB | 0.93 dB | 1.28 dB | ss_hot, **missed** | 0.62 dB | 0.82 dB |
+| Noise figure at 1 GHz, code 11 | ≤ 6 dB | 2.85 dB | 3.52 dB | ss_hot | 2.85 dB | 3.52 dB |
+| \|Γopt − S11*\| at 1 GHz (stretch, and own stretch row at every corner) | ≤ 0.2 | 0.144 | 0.165 | ss_cold | 0.145 | 0.166 |
+| Lowest μ, 10 MHz to 50 GHz | ≥ 1 | 1.47 | 1.40 | ff_cold | 1.46 | 1.40 |
+| Input-stage loop, smallest \|1 + T\| (own row) | ≥ 0.5 | 0.89 | 0.86 | ss_hot | 0.94 | 0.91 |
+| Highest VCE of a biased npn13G2 | ≤ 1.5 V | 1.39 V | 1.45 V | ss_hot | 1.39 V | 1.45 V |
+| Highest VCE of a biased npn13G2 during wake-up (own rows) | ≤ 1.5 V | 2.01 V | 2.45 V | ss_hot, **missed** | 2.01 V | 2.41 V |
+| Highest rppd current density (own row) | ≤ 1.2 mA/µm | 0.76 mA/µm | 0.89 mA/µm | ss_hot | 0.76 mA/µm | 0.89 mA/µm |
+| Tail current against its ratio of IREF (own row) | ≤ 5 % | 0.56 % | 3.58 % | ss_hot | 0.56 % | 3.58 % |
+| Tone gain after READY, whole chain | ≥ 18 dB | 22.4 dB | 22.1 dB | ff_cold | 22.4 dB | 22.1 dB |
+| Wake-up, PD falling to tone within 1 dB | ≤ 100 ns | 58 ns | 58 ns | every corner | 58 ns | 58 ns |
+| Wake-up after VDD first / VDDL first (own rows) | ≤ 100 ns | 58 / 58 ns | 59 / 59 ns | ss_hot, ss_cold | 58 / 58 ns | 59 / 59 ns |
+| Power-down current, VDD + VDDL + IREF | ≤ 20 µA | | 3.3 µA | ff_cold, 100 C | | 3.3 µA |
+| Highest base voltage in power-down, 1 µA forced | ≤ 0.1 V | 4.0 mV | 5.7 mV | ss_hot | 4.0 mV | 5.7 mV |
+| Active power | ≤ 90 mW | 65.2 mW | | tt only | 65.2 mW | |
+| Gain at code 11 over 30 mismatch samples | ≥ 18 dB | 20.8 dB (lowest) | | tt only | 21.1 dB | |
+| Output offset, sigma of 30 samples (reported) | | 26.8 mV | | tt only | 31.4 mV | |
+| Output 1 dB compression (stretch) | ≥ 0.6 Vppd | 0.99 Vppd | 0.76 Vppd | ss_hot | 0.99 Vppd | 0.76 Vppd |
+| Area of the input stage / gain stage (reported) | | 4149 / 3283 µm² | | drawn | | |
 
 The noise optimum against the conjugate of S11 at 1 GHz, code 11, from the noiseparam bench
-(frequency-variation method) of the same run, schematic. NFmin is 10 log(1 + Tmin/290 K); NF is
-NFmin plus the printed NF − NFmin (nf_excess_db), with the 100 Ω differential source.
+(frequency-variation method) of the same run, with the input and gain stages extracted. NFmin
+is 10 log(1 + Tmin/290 K); NF is NFmin plus the printed NF − NFmin (nf_excess_db), with the
+100 Ω differential source.
 
 | Corner | Γopt | S11* | \|Γopt − S11*\| | NFmin | NF |
 |---|---|---|---|---|---|
-| tt | 0.195 ∠ 7.5° | 0.062 ∠ 37.4° | 0.145 | 2.74 dB | 2.85 dB |
-| ss_hot | 0.237 ∠ 7.0° | 0.096 ∠ 26.9° | 0.151 | 3.34 dB | 3.52 dB |
-| ss_cold | 0.248 ∠ 6.4° | 0.091 ∠ 27.7° | 0.166 | 2.48 dB | 2.64 dB |
-| ff_cold | 0.139 ∠ 9.0° | 0.033 ∠ 72.6° | 0.128 | 2.35 dB | 2.40 dB |
+| tt | 0.195 ∠ 8.6° | 0.060 ∠ 35.3° | 0.144 | 2.74 dB | 2.85 dB |
+| ss_hot | 0.238 ∠ 8.0° | 0.095 ∠ 25.3° | 0.150 | 3.34 dB | 3.52 dB |
+| ss_cold | 0.248 ∠ 7.4° | 0.090 ∠ 26.0° | 0.165 | 2.48 dB | 2.64 dB |
+| ff_cold | 0.140 ∠ 10.4° | 0.031 ∠ 70.9° | 0.128 | 2.35 dB | 2.40 dB |
 
-Every figure comes from one run of `signoff run signoff/algshuntvga.toml` on the schematic:
-the hand-written SPICE blocks with junction areas and estimated wire loads, the sequencer
-synthesised to kit cells (or run in Icarus through d_cosim in the wake bench). None comes from
-an extracted layout or from the model, neither of which exists yet. [doc/results.md](doc/results.md)
-gives every row at every corner, and [doc/datasheet.md](doc/datasheet.md) the curves. The run
-ends in SIGNOFF OPEN: the model, the logic benches and the sequencer's flow are not built yet,
-and the wake-up VCE rows are missed. `signoff/pending` lists each of them. The crossings of
-process, passives, supply and temperature that missed on the first cut are held by
-`signoff run signoff/crossings.toml`, which ends in SIGNOFF PASS.
+The extracted figures come from one run of `signoff run signoff/algshuntvga.toml`, with the
+input and gain stages as Magic extracts them and the other blocks as hand-written SPICE with
+junction areas and estimated wire loads, the sequencer synthesised to kit cells (or run in
+Icarus through d_cosim in the wake bench). None comes from the model, which does not exist yet.
+[doc/results.md](doc/results.md) gives every row at every corner, and
+[doc/datasheet.md](doc/datasheet.md) the curves. The run ends in SIGNOFF OPEN: the model, the
+logic benches and the sequencer's flow are not built yet, and the wake-up VCE rows and the
+band-wide step row are missed. `signoff/pending` lists each of them. The crossings of process,
+passives, supply and temperature that missed on the first cut are held by
+`signoff run signoff/crossings.toml`, which ends in SIGNOFF PASS, and the drawn blocks by their
+own configurations, which end in SIGNOFF PASS.
+
+## Layout
+
+The input stage and the gain stage are drawn by short klayout.db scripts on the kit's PCells
+(`layout/input_stage.py`, `layout/gain_stage.py`). `make layout` writes their GDS to
+`build/gds/`, which is never committed. Every row of the main and crossings configurations
+simulates their netlists as Magic extracts them (capacitance only); the other blocks stay
+schematics.
+
+| Block | Size | Area | Matching as drawn |
+|---|---|---|---|
+| input_stage | 101.2 × 41.0 µm | 4149 µm² | pair A B B A from its four Nx = 8 devices; RF and collector loads interdigitated between dummy ends; tails and their emitter resistors mirrored about the centre line; base and collector tracks cross at the centre line, with a VSS shield between the two nets |
+| gain_stage | 52.2 × 62.9 µm | 3283 µm² | pair mirrored about the centre line; tails split into two Nx = 3 copies a side, A B B A, each with its own emitter resistor; every degeneration branch has its switch on the centre line and its two resistors mirrored; loads between dummy ends |
+
+![input stage](doc/layout_input_stage.png)
+
+![gain stage](doc/layout_gain_stage.png)
+
+Each drawn block has its own configuration of kind analog (`signoff/input_stage.toml`,
+`signoff/gain_stage.toml`) at tt, ss_hot and ff_cold. It holds DRC and LVS for both blocks and
+two rows from a block bench that loads the block with its next stage: the input stage's S11
+with the gain stage behind it, and the gain stage's step error at 1 GHz with the output buffer
+as its load (from its schematic, as a fixture). Both also hold the balance of the extracted
+capacitance between the two halves of each differential net, at most 5 %. Substrate ties lie
+within 20 µm of every N+ area. The tail, load and header wires are sized for at most 1 mA per
+µm of width on Metal1 to Metal5 (the project's own conservative rule, applied by hand to the
+drawn widths; no check measures it). `layout/rules.py` measures LU.b and the
+wide-line spacing rules on both blocks in `make test`; the kit's deck as signoff runs it misses
+three of its test cases, as `signoff/pending` says.
 
 ## Use
 
 The project needs `signoff`, the sign-off command installed on the design machine, together
-with ngspice, Icarus Verilog, Yosys and the IHP SG13G2 kit under `$PDK_ROOT`. Set up, then run
-the tests and the whole sign-off:
+with ngspice, Icarus Verilog, Yosys and the IHP SG13G2 kit under `$PDK_ROOT`. `make setup`
+installs the Python packages (KLayout's among them), synthesises the sequencer and draws the
+blocks. Set up, then run the tests and the whole sign-off:
 
 ```
 make setup
 make check
 ```
 
-`make check` runs the tests in `tests/` and `signoff run` on each configuration in `signoff/`.
+`make check` measures LU.b and the wide-line spacing on the drawn blocks, runs the tests in
+`tests/` and runs `signoff run` on each configuration in `signoff/`.
 Only a last line of SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that everything that failed
 is listed in `signoff/pending`, which holds every row of the specification that is not met yet
 and every part that is not built yet, each with its reason.
@@ -131,10 +170,11 @@ in the power-down state (amplifier off, clamp on), whatever VDD does.
 The input stage is an npn13G2 pair whose collectors feed back to their bases through about
 450 Ω of rppd. Each side is two repeated Nx = 8 devices, so that base resistance and the
 feedback resistor make about equal shares of the noise, which places the noise optimum near the
-conjugate of S11. The gain stage is an npn13G2 pair with one tail per emitter and four
-degeneration branches between the emitters, one fixed and three switched by a thermometer code
-(T1 = G1 or G0, T2 = G1, T3 = G1 and G0) decoded by kit standard cells. Each branch is a T with
-its sg13_hv_nmos switch in the middle, which keeps the switch's capacitance off the emitters.
+conjugate of S11. The gain stage is an npn13G2 pair with one tail per emitter, each as two
+copies in common centroid, and four degeneration branches between the emitters, one fixed and
+three switched by a thermometer code (T1 = G1 or G0, T2 = G1, T3 = G1 and G0) decoded by kit
+standard cells. Each branch is a T with its sg13_hv_nmos switch in the middle, which keeps the
+switch's capacitance off the emitters.
 The output buffer is a pair of npn13G2 emitter followers whose collectors share a decoupled
 rail 0.58 V below VDD, so that no biased transistor sees more than 1.5 V even in overload. An
 sg13_hv_pmos between the follower bases clamps the output while the bias settles.
@@ -160,6 +200,7 @@ The design notes (`doc/design_notes.rst`) record the failures met while building
 | Path | Contents |
 |---|---|
 | `circuits/` | one subcircuit per block, and the top subcircuit `algshuntvga` |
+| `layout/` | the drawn blocks' klayout.db scripts, the kit helpers they share and the LU.b and wide-line spacing measure |
 | `rtl/` | the sequencer |
 | `benches/` | ngspice decks, one per bench, and their shared parts |
 | `measure/` | measurement scripts, the noise-parameter extractor and the command benches |
