@@ -337,8 +337,8 @@ Crossings of the ranges, second cut
    now steps on until it has gone 10 dB past compression (51 or 61 steps where compression
    comes late), and completed every code at ff_wcs_hot.
 
-CI time
-   The last clean-clone run of ``.ci/run`` took 10 min 34 s on 8 cores and 69 core-minutes
+CI time on the schematic
+   The last clean-clone run of ``.ci/run`` before the drawn core took 10 min 34 s on 8 cores and 69 core-minutes
    (user and system time of every process). Seconds per bench and corner below are from the
    file times of that run's folders, summed over a bench's codes and samples (runs in
    brackets); they overlap, as the sign-off runs several at once.
@@ -526,3 +526,71 @@ Rules that the kit's deck passes
    Metal5 lines 0.22 um apart, where each line's wide copy shields the other from the space
    check. signoff/pending holds this as a 'tool:' row, and the project's script runs on both
    drawn blocks in ``make test``, where it finds no violation.
+
+CI time with the drawn core
+   A clean-clone run of ``.ci/run`` with both stages extracted in every row took 12 min 16 s on
+   8 cores and 80 core-minutes (user and system time of every process, from ``/usr/bin/time``),
+   against 10 min 34 s and 69 core-minutes on the schematic. The main configuration's rows took
+   559 s of it and the crossings' 130 s; the two block configurations take under 15 s each with
+   their DRC, LVS and extraction. Seconds per bench and corner below are the spans of the file
+   times in each run folder of that run, summed over a bench's codes and samples (runs in
+   brackets); they overlap and include waiting for a core, so they add up to more than the
+   core-minutes.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench
+        - tt
+        - ss_hot
+        - ss_cold
+        - ff_cold
+      * - ac
+        - 63 (34)
+        - 10 (4)
+        - 8 (4)
+        - 7 (4)
+      * - op
+        - 232 (4)
+        - 291 (4)
+        - 241 (4)
+        - 195 (4)
+      * - p1db
+        - 57
+        - 63
+        - 60
+        - 51
+      * - pdbase
+        - 117
+        - 122
+        - 176
+        - 126
+      * - wake
+        - 196
+        - 205
+        - 261
+        - 202
+      * - wake_vdd_first
+        - 468
+        - 490
+        - 555
+        - 481
+      * - wake_vddl_first
+        - 481
+        - 497
+        - 570
+        - 513
+      * - power, pd, offset
+        - 153, -, 35 (30)
+        -
+        -
+        - -, 174, -
+      * - loop, noiseparam, stab, steps, noise
+        - 35
+        - 44
+        - 34
+        - 35
+
+   The wake benches cost most: a supply-order run takes about 8 minutes here against about 3 on
+   the schematic, with the extracted input stage and the reltol of 5e-5 that it needs at ss_cold
+   (above) both in the deck; which of the two costs more was not measured.

@@ -60,10 +60,13 @@ def main():
         with open(args.values, newline="", encoding="utf-8") as stream:
             for record in csv.DictReader(stream):
                 corner = record["where"].split()[0]
+                if corner not in CORNERS:
+                    # a row on the drawing itself, such as an area: no corner bears on it
+                    corner = "drawn"
                 table[record["row"]][corner].append(float(record["value"]))
                 units[record["row"]] = record["unit"]
                 conditions[record["row"]].update(word for word in record["where"].split() if word.startswith("temp="))
-                sources.add(record["netlist"])
+                sources.add((corner == "drawn", record["netlist"]))
     except (OSError, KeyError, ValueError) as error:
         sys.exit(f"results: cannot read {args.values}: {error}")
     unknown = [name for name in table if name not in specs]
@@ -74,17 +77,24 @@ def main():
         "# Results by corner",
         "",
         f"Written by doc/results.py from the values of `{args.run}`. "
-        + (f"Every figure comes from the extracted layouts of {' and '.join(drawn)} with the schematics "
-           "of the other blocks (values.csv calls such a mixed netlist "
-           f"{', '.join(sorted(sources))}). " if drawn else f"Every figure comes from the {', '.join(sorted(sources))}. ")
+        + (f"Every simulated figure comes from the extracted layouts of {' and '.join(drawn)} (Magic, "
+           "capacitance only, as each run's cells.spice holds them) with the schematics of the other "
+           "blocks; values.csv marks the netlist of the simulated rows "
+           f"{', '.join(sorted(name for on, name in sources if not on))} and that of the rows on the drawing "
+           f"{', '.join(sorted(name for on, name in sources if on)) or 'none'}. " if drawn
+           else f"Every figure comes from the {', '.join(sorted(name for _, name in sources))}. ")
         + 
         "Where a row runs at several codes or mismatch samples, a corner shows its worst value.",
         "",
         "| Row | Limit | Unit | " + " | ".join(CORNERS) + " |",
         "|---|---|---|" + "---|" * len(CORNERS),
     ]
+    on_drawing = []
     for name, spec in specs.items():
         if name not in table:
+            continue
+        if "drawn" in table[name]:
+            on_drawing.append(f"{name} {worst(table[name]['drawn'], spec):.5g} {units[name]}")
             continue
         cells = []
         for corner in CORNERS:
@@ -92,6 +102,8 @@ def main():
             cells.append(f"{worst(values, spec):.4g}" if values else "")
         label = " ".join([name] + sorted(conditions[name]))
         lines.append(f"| {label} | {limit_text(spec)} | {units[name]} | " + " | ".join(cells) + " |")
+    if on_drawing:
+        lines += ["", "Rows on the drawn layouts, at no corner: " + ", ".join(on_drawing) + "."]
     missing = [name for name in specs if name not in table]
     lines += ["", "Rows with no figure in this run: " + ", ".join(missing) + "." if missing else ""]
     with open(args.out, "w", encoding="utf-8") as stream:
