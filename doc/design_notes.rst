@@ -530,7 +530,8 @@ Rules that the kit's deck passes
 CI time with the drawn core
    A clean-clone run of ``.ci/run`` with both stages extracted in every row took 12 min 16 s on
    8 cores and 80 core-minutes (user and system time of every process, from ``/usr/bin/time``),
-   against 10 min 34 s and 69 core-minutes on the schematic. The main configuration's rows took
+   against 10 min 34 s and 69 core-minutes on the schematic; a second clean-clone run of the
+   same design, with only these notes changed, took 10 min 55 s and 71 core-minutes. The main configuration's rows took
    559 s of it and the crossings' 130 s; the two block configurations take under 15 s each with
    their DRC, LVS and extraction. Seconds per bench and corner below are the spans of the file
    times in each run folder of that run, summed over a bench's codes and samples (runs in
