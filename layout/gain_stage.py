@@ -1,23 +1,16 @@
 import sys
 
-from kit import box, device, new_layout, pin, place, via, write
+import kit
+from kit import box, device, mirrored, new_layout, pin, place, via, write
 
 layout = new_layout()
 top = layout.create_cell("gain_stage")
 EDGE = 26.12
 
 
-def both(layer, x1, y1, x2, y2):
-    box(top, layer, x1, y1, x2, y2)
-    box(top, layer, -x1, y1, -x2, y2)
-
-
-# a via array filling the box, at most three rows deep where it is also wide (V1.b1)
+# via arrays filling their box, at most three rows deep where they are also wide (V1.b1)
 def vias(bottom, upper, x1, y1, x2, y2, rows=None):
-    columns = max(1, int((abs(x2 - x1) + 0.12) / 0.41))
-    fit = max(1, int((abs(y2 - y1) + 0.12) / 0.41))
-    rows = rows or (fit if columns <= 3 else min(fit, 3))
-    via(top, bottom, upper, (x1 + x2) / 2, (y1 + y2) / 2, columns, rows)
+    kit.vias(top, bottom, upper, x1, y1, x2, y2, rows, wide_rows=3)
 
 
 def both_vias(bottom, upper, x1, y1, x2, y2, rows=None):
@@ -62,7 +55,7 @@ for width, length, total, fingers, gate, gate_x in reversed(branches):
 
     # gate poly around the fingers, contact on the bottom bar
     top_finger = bottom + 0.79 + 0.83 * (fingers - 1)
-    both("GatPoly", half + 0.15, bottom - 0.6, half + 0.5, top_finger)
+    mirrored(top, "GatPoly", half + 0.15, bottom - 0.6, half + 0.5, top_finger)
     box(top, "GatPoly", -half - 0.5, bottom - 0.6, half + 0.5, bottom - 0.15)
     via(top, "GatPoly", "Metal1", gate_x, bottom - 0.375)
     box(top, "Metal1", gate_x - 0.25, bottom - 0.6, gate_x + 0.25, bottom - 0.2)
@@ -95,11 +88,11 @@ for gate, (x, y_top) in gates.items():
 # second ground strap under the tails, fed from the bottom one at both ends
 strap_y = 19.0
 box(top, "Metal1", -20, strap_y, 20, strap_y + 2.67)
-both("Metal2", -11, strap_y, -22, strap_y + 2.2)
+mirrored(top, "Metal2", -11, strap_y, -22, strap_y + 2.2)
 place(top, device(layout, "ptap1", w="38u", l="1u"), -19, strap_y + 0.75)
 both_vias("Metal1", "Metal2", -18.2, strap_y + 0.2, -12.2, strap_y + 2.0)
 for layer in ("Metal2", "Metal3"):
-    both(layer, -19, 0, -22, strap_y + 2.2)
+    mirrored(top, layer, -19, 0, -22, strap_y + 2.2)
 both_vias("Metal2", "Metal3", -19.2, strap_y + 0.2, -21.8, strap_y + 2.0)
 
 # tails in common centroid, emitter resistors below
@@ -123,9 +116,9 @@ pair_y = tail_y + 7.45
 pair = device(layout, "npn13G2", Nx=4)
 place(top, pair, -8.7, pair_y)
 place(top, pair, 8.7, pair_y, 180, True)
-both("Metal1", -9.675, pair_y - 1.6, -2.175, pair_y - 1.02)
-both("Metal1", -EDGE, pair_y - 1.6, -9.6, pair_y - 1.02)
-both("Metal2", -EDGE, pair_y + 1.9, -2.225, pair_y + 3.2)
+mirrored(top, "Metal1", -9.675, pair_y - 1.6, -2.175, pair_y - 1.02)
+mirrored(top, "Metal1", -EDGE, pair_y - 1.6, -9.6, pair_y - 1.02)
+mirrored(top, "Metal2", -EDGE, pair_y + 1.9, -2.225, pair_y + 3.2)
 
 # e2 joins the inner tails on metal1, e1 the outer ones on a metal4 bar above
 bar = (tail_y + 3.85, tail_y + 5.35)
@@ -147,7 +140,7 @@ vias("Metal1", "Metal2", 4.425, tail_y + 1.45, 7.425, tail_y + 2.45)
 bus_bottom = degeneration_bottom + 0.18
 box(top, "Metal2", resistor_x, bus_bottom + 4, resistor_x + 0.3, degeneration_top - 0.2)
 box(top, "Metal2", -resistor_x - 0.3, bus_bottom, -resistor_x, degeneration_top - 0.2)
-both("Metal2", -10.15, degeneration_top - 0.5, resistor_x + 0.3, degeneration_top - 0.2)
+mirrored(top, "Metal2", -10.15, degeneration_top - 0.5, resistor_x + 0.3, degeneration_top - 0.2)
 both_vias("Metal2", "Metal3", -10.15, degeneration_top - 0.5, -9.85, degeneration_top - 0.2)
 box(top, "Metal3", -10.15, degeneration_top - 0.5, -9.85, bar[0] + 0.5)
 vias("Metal3", "Metal4", -10.15, bar[0], -9.85, bar[0] + 0.5)
@@ -160,23 +153,23 @@ load_y = pair_y + 4.8
 load = device(layout, "rppd", w="8u", l="4.4u", b=0)
 for x in (-17.775, -5.925, 5.925, 17.775):
     place(top, load, x - 4, load_y)
-both("Metal1", -9.625, pair_y + 1.02, -2.225, load_y - 0.13)
+mirrored(top, "Metal1", -9.625, pair_y + 1.02, -2.225, load_y - 0.13)
 both_vias("Metal1", "Metal2", -9.6, pair_y + 1.9, -2.25, pair_y + 3.2)
 
 # dummies and substrate ties onto the ground straps
-both("Metal1", -14.0, load_y - 0.43, -12.6, load_y - 0.13)
-both("Metal1", -14.0, load_y + 4.53, -12.6, load_y + 4.83)
-both("Metal1", -13.6, load_y - 0.43, -12.6, load_y + 4.83)
+mirrored(top, "Metal1", -14.0, load_y - 0.43, -12.6, load_y - 0.13)
+mirrored(top, "Metal1", -14.0, load_y + 4.53, -12.6, load_y + 4.83)
+mirrored(top, "Metal1", -13.6, load_y - 0.43, -12.6, load_y + 4.83)
 both_vias("Metal1", "Metal4", -13.5, load_y + 1, -12.7, load_y + 4)
 both_vias("Metal3", "Metal4", -14.0, 0.2, -12.6, 2.0)
 both_vias("Metal2", "Metal4", -14.0, strap_y + 0.2, -12.6, strap_y + 2.0)
 both_vias("Metal3", "Metal4", -20.6, strap_y + 0.2, -22.0, strap_y + 2.0)
 
 # the ground lines step out past the tails to keep clear of the e1 bar
-both("Metal4", -14.0, 0, -12.6, strap_y + 2.2)
-both("Metal4", -20.6, strap_y, -22.0, pair_y + 1.25)
-both("Metal4", -22.0, pair_y - 0.35, -12.6, pair_y + 1.25)
-both("Metal4", -14.0, pair_y - 0.35, -12.6, load_y + 4.83)
+mirrored(top, "Metal4", -14.0, 0, -12.6, strap_y + 2.2)
+mirrored(top, "Metal4", -20.6, strap_y, -22.0, pair_y + 1.25)
+mirrored(top, "Metal4", -22.0, pair_y - 0.35, -12.6, pair_y + 1.25)
+mirrored(top, "Metal4", -14.0, pair_y - 0.35, -12.6, load_y + 4.83)
 branch_tie = device(layout, "ptap1", w="1u", l=f"{degeneration_top - degeneration_bottom - 0.5:.2f}u")
 pair_tie = device(layout, "ptap1", w="1u", l="2.3u")
 for x in (-14.0, 13.0):

@@ -1,22 +1,6 @@
 import sys
 
-from kit import box, device, new_layout, pin, place, via, write
-
-
-def vias(cell, bottom, top, x1, y1, x2, y2):
-    """As many vias as fit in the box, with 0.05 um of margin."""
-    rows = max(1, int((y2 - y1 + 0.12) / 0.41))
-    columns = max(1, int((x2 - x1 + 0.12) / 0.41))
-    if rows >= 4 and columns >= 4:
-        # the kit spaces the columns of a large array at 0.48 um
-        columns = max(1, int((x2 - x1 + 0.19) / 0.48))
-    centre = [round((a + b) * 100) / 200 for a, b in ((x1, x2), (y1, y2))]  # 5 nm grid
-    via(cell, bottom, top, *centre, columns, rows)
-
-
-def mirrored(cell, layer, x1, y1, x2, y2):
-    box(cell, layer, x1, y1, x2, y2)
-    box(cell, layer, -x2, y1, -x1, y2)
+from kit import box, device, mirrored, new_layout, pin, place, via, vias, write
 
 
 def crossing(cell, near, far):

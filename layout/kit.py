@@ -46,6 +46,29 @@ def via(cell, bottom, top, x, y, columns=1, rows=1):
     return place(cell, stack, x, y)
 
 
+def mirrored(cell, layer, x1, y1, x2, y2):
+    """A box and its mirror image about the centre line x = 0."""
+    box(cell, layer, x1, y1, x2, y2)
+    box(cell, layer, -x1, y1, -x2, y2)
+
+
+def vias(cell, bottom, top, x1, y1, x2, y2, rows=None, wide_rows=None):
+    """As many kit vias as fit in the box, with 0.05 um of margin, centred on the 5 nm grid.
+
+    rows: a fixed number of rows; wide_rows: at most this many rows where the array is more
+    than three columns wide (V1.b1).
+    """
+    columns = max(1, int((abs(x2 - x1) + 0.12) / 0.41))
+    rows = rows or max(1, int((abs(y2 - y1) + 0.12) / 0.41))
+    if wide_rows and columns > 3:
+        rows = min(rows, wide_rows)
+    if rows >= 4 and columns >= 4:
+        # the kit spaces the columns of a large array at 0.48 um
+        columns = max(1, int((abs(x2 - x1) + 0.19) / 0.48))
+    centre = [round((a + b) * 100) / 200 for a, b in ((x1, x2), (y1, y2))]
+    return via(cell, bottom, top, *centre, columns, rows)
+
+
 def pin(cell, layer, name, x1, y1, x2, y2):
     """Port: metal, pin shape and label, in the top cell."""
     box(cell, layer, x1, y1, x2, y2)
