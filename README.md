@@ -104,7 +104,8 @@ schematics.
 ![gain stage](doc/layout_gain_stage.png)
 
 Each drawn block has its own configuration of kind analog (`signoff/input_stage.toml`,
-`signoff/gain_stage.toml`) at tt, ss_hot and ff_cold. It holds DRC and LVS for both blocks and
+`signoff/gain_stage.toml`) at tt, ss_hot and ff_cold, the corners and cells of both in
+`signoff/drawn/blocks.toml`. It holds DRC and LVS for both blocks and
 two rows from a block bench that loads the block with its next stage: the input stage's S11
 with the gain stage behind it, and the gain stage's step error at 1 GHz with the output buffer
 as its load (from its schematic, as a fixture). Both also hold the balance of the extracted
@@ -205,6 +206,6 @@ The design notes (`doc/design_notes.rst`) record the failures met while building
 | `benches/` | ngspice decks, one per bench, and their shared parts |
 | `measure/` | measurement scripts, the noise-parameter extractor and the command benches |
 | `flow/` | synthesis of the sequencer into a transistor-level netlist of kit cells |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list; `signoff/drawn/` the corners and cells that the two block configurations share |
 | `tests/` | tests of the measurement scripts and the sequencer, own inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | design notes, review findings and plots |
