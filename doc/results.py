@@ -6,7 +6,6 @@ For a row taken at several codes or samples, each corner shows its worst value.
 
 import argparse
 import csv
-import os
 import sys
 import tomllib
 from collections import defaultdict
@@ -14,19 +13,9 @@ from collections import defaultdict
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 
 
-def rows_of(paths):
-    rows = {}
-    for path in paths:
-        with open(path, "rb") as stream:
-            for spec in tomllib.load(stream).get("spec", []):
-                rows[spec["name"]] = spec
-    return rows
-
-
-def drawn_cells(path):
-    """Cells that the configuration simulates from their extracted layouts."""
+def load(path):
     with open(path, "rb") as stream:
-        return sorted(cell["name"] for cell in tomllib.load(stream).get("cell", []) if cell.get("layout"))
+        return tomllib.load(stream)
 
 
 def worst(values, spec):
@@ -50,12 +39,14 @@ def main():
     parser.add_argument("--run", default="signoff run signoff/algshuntvga.toml")
     args = parser.parse_args()
 
-    specs = rows_of(["signoff/algshuntvga.limits.toml", "signoff/algshuntvga.toml"])
-    drawn = drawn_cells("signoff/algshuntvga.toml")
+    limits, configuration = load("signoff/algshuntvga.limits.toml"), load("signoff/algshuntvga.toml")
+    specs = {spec["name"]: spec for spec in limits.get("spec", []) + configuration.get("spec", [])}
+    # cells that the configuration simulates from their extracted layouts
+    drawn = sorted(cell["name"] for cell in configuration.get("cell", []) if cell.get("layout"))
     table = defaultdict(lambda: defaultdict(list))
     units = {}
     conditions = defaultdict(set)
-    sources = set()
+    netlists = {"simulated": set(), "drawing": set()}
     try:
         with open(args.values, newline="", encoding="utf-8") as stream:
             for record in csv.DictReader(stream):
@@ -66,7 +57,7 @@ def main():
                 table[record["row"]][corner].append(float(record["value"]))
                 units[record["row"]] = record["unit"]
                 conditions[record["row"]].update(word for word in record["where"].split() if word.startswith("temp="))
-                sources.add((corner == "drawn", record["netlist"]))
+                netlists["drawing" if corner == "drawn" else "simulated"].add(record["netlist"])
     except (OSError, KeyError, ValueError) as error:
         sys.exit(f"results: cannot read {args.values}: {error}")
     unknown = [name for name in table if name not in specs]
@@ -80,11 +71,10 @@ def main():
         + (f"Every simulated figure comes from the extracted layouts of {' and '.join(drawn)} (Magic, "
            "capacitance only, as each run's cells.spice holds them) with the schematics of the other "
            "blocks; values.csv marks the netlist of the simulated rows "
-           f"{', '.join(sorted(name for on, name in sources if not on))} and that of the rows on the drawing "
-           f"{', '.join(sorted(name for on, name in sources if on)) or 'none'}. " if drawn
-           else f"Every figure comes from the {', '.join(sorted(name for _, name in sources))}. ")
-        + 
-        "Where a row runs at several codes or mismatch samples, a corner shows its worst value.",
+           f"{', '.join(sorted(netlists['simulated']))} and that of the rows on the drawing "
+           f"{', '.join(sorted(netlists['drawing'])) or 'none'}. " if drawn
+           else f"Every figure comes from the {', '.join(sorted(set().union(*netlists.values())))}. ")
+        + "Where a row runs at several codes or mismatch samples, a corner shows its worst value.",
         "",
         "| Row | Limit | Unit | " + " | ".join(CORNERS) + " |",
         "|---|---|---|" + "---|" * len(CORNERS),
