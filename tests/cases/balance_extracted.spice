@@ -1,4 +1,4 @@
-* pair, extracted by Magic
+* hand-written test input in the form that Magic extracts a cell in: a pair with wire capacitors
 .subckt pair INP INN OUTP OUTN VSS
 Xq1 OUTN INP E VSS npn13g2 nx=2
 Xq2 OUTP INN E VSS npn13g2 nx=2
