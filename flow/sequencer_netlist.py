@@ -1,56 +1,121 @@
 #!/usr/bin/env python3
+"""Convert the flow's final gate netlist of the sequencer into a SPICE subcircuit of kit cells."""
+
 import argparse
-import json
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
+from run_flow import DESIGN
+
 ROOT = Path(__file__).resolve().parents[1]
-STDCELL = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell"
-LIBERTY = STDCELL / "lib/sg13g2_stdcell_typ_1p20V_25C.lib"
-CELL_SPICE = STDCELL / "spice/sg13g2_stdcell.spice"
+CELL_SPICE = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 TOP = "sequencer"
 PORTS = ["CLK", "PD", "BIAS_ON", "BOOST", "CLAMP", "READY"]
 SUPPLIES = {"VDD": "VDDL", "VSS": "VSS"}
+PUNCTUATION = set("(),;.")
+TOKEN = re.compile(r"\\\S+|[A-Za-z_][A-Za-z0-9_$]*|[(),;.]")
 
 
-def yosys_script(source, json_path, stat_path):
-    liberty = str(LIBERTY)
-    return "; ".join([
-        f"read_liberty -lib {liberty}",
-        f"read_slang {source} --top {TOP}",
-        f"hierarchy -check -top {TOP}",
-        f"synth -top {TOP} -flatten",
-        f"dfflibmap -liberty {liberty}",
-        "opt",
-        f"abc -liberty {liberty}",
-        "opt_clean",
-        "hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO",
-        "opt_clean -purge",
-        "check -assert",
-        f"tee -q -o {stat_path} stat -liberty {liberty}",
-        f"write_json {json_path}",
-    ])
+class NetlistError(Exception):
+    pass
 
 
-def synthesise(source, json_path, log_path, stat_path):
-    # abc writes its scratch files under TMPDIR
-    environment = dict(os.environ, TMPDIR="/tmp")
-    command = ["yosys", "-q", "-l", str(log_path), "-p", yosys_script(source, json_path, stat_path)]
-    result = subprocess.run(command, env=environment, capture_output=True, text=True)
-    if result.returncode != 0:
-        sys.exit(f"yosys failed, see {log_path}\n{result.stderr}")
-    version = subprocess.run(["yosys", "-V"], capture_output=True, text=True).stdout.strip()
-    return version
+def tokens(text):
+    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S)
+    text = re.sub(r"//[^\n]*", " ", text)
+    found = []
+    for word in text.split():
+        while word:
+            piece = TOKEN.match(word)
+            if piece is None:
+                raise NetlistError(f"cannot read {word!r}")
+            found.append(piece.group())
+            word = word[piece.end():]
+    return found
+
+
+def read_netlist(text):
+    """(module, ports, instances) of a flat gate netlist as OpenROAD writes it.
+
+    Each instance is (cell, name, {pin: net or None}).
+    """
+    words = tokens(text)
+    position = 0
+
+    def peek():
+        if position >= len(words):
+            raise NetlistError("the netlist ends early")
+        return words[position]
+
+    def take(expected=None):
+        nonlocal position
+        word = peek()
+        if expected is not None and word != expected:
+            raise NetlistError(f"{expected!r} expected, found {word!r}")
+        position += 1
+        return word
+
+    def name():
+        word = take()
+        if word in PUNCTUATION:
+            raise NetlistError(f"a name expected, found {word!r}")
+        return word
+
+    def names(stop):
+        found = [name()]
+        while take() == ",":
+            found.append(name())
+        if words[position - 1] != stop:
+            raise NetlistError(f"{stop!r} expected after {found[-1]!r}")
+        return found
+
+    take("module")
+    module = name()
+    take("(")
+    ports = names(")")
+    take(";")
+    directions, instances = {}, []
+    while True:
+        word = take()
+        if word == "endmodule":
+            break
+        if word in ("input", "output", "inout", "wire"):
+            for port in names(";"):
+                if word != "wire":
+                    directions[port] = word
+            continue
+        if word in PUNCTUATION or word in ("assign", "module", "reg", "supply0", "supply1"):
+            raise NetlistError(f"{word!r} is not expected in a flat gate netlist")
+        cell, instance, connections = word, name(), {}
+        take("(")
+        while peek() != ")":
+            take(".")
+            pin = name()
+            take("(")
+            net = None if peek() == ")" else name()
+            take(")")
+            if pin in connections:
+                raise NetlistError(f"{instance} connects {pin} twice")
+            connections[pin] = net
+            if peek() == ",":
+                take()
+        take(")")
+        take(";")
+        instances.append((cell, instance, connections))
+    if position != len(words):
+        raise NetlistError(f"text after endmodule: {words[position]!r}")
+    undeclared = [port for port in ports if port not in directions]
+    if undeclared:
+        raise NetlistError(f"ports without a direction: {undeclared}")
+    return module, ports, instances
 
 
 def kit_pin_orders(path):
-    orders = {}
-    current = None
-    for line in path.read_text().splitlines():
+    orders, current = {}, None
+    for line in Path(path).read_text().splitlines():
         words = line.split()
         if words and words[0].lower() == ".subckt":
             current = words[1]
@@ -62,89 +127,87 @@ def kit_pin_orders(path):
     return orders
 
 
-def spice_name(name):
-    name = name.lstrip("\\")
-    name = re.sub(r"\[(\d+)\]", r"_\1", name)
-    return re.sub(r"[^A-Za-z0-9_]", "_", name)
+def spice_name(name, prefix="n"):
+    name = re.sub(r"\[(\d+)\]", r"_\1", name.lstrip("\\"))
+    name = re.sub(r"[^A-Za-z0-9_]", "_", name)
+    return name if name[:1].isalpha() else prefix + name
 
 
-def net_names(module):
-    names = {}
-    for port, data in module["ports"].items():
-        if len(data["bits"]) != 1:
-            sys.exit(f"port {port} is wider than one bit")
-        bit = data["bits"][0]
-        if bit in names:
-            sys.exit(f"ports {names[bit]} and {port.upper()} share one net")
-        names[bit] = port.upper()
+def convert(text, orders):
+    """The lines of the SPICE subcircuit and the number of cells left out for having supply pins only."""
+    module, ports, instances = read_netlist(text)
+    if module != TOP:
+        raise NetlistError(f"the module is {module}, not {TOP}")
+    if sorted(port.upper() for port in ports) != sorted(PORTS):
+        raise NetlistError(f"the ports are {ports}, not {PORTS}")
 
-    for name, data in sorted(module["netnames"].items()):
-        if data.get("hide_name", 0):
+    nets = {port: port.upper() for port in ports}
+    owners = {name: port for port, name in nets.items()}
+
+    def net_name(net):
+        if net not in nets:
+            name = spice_name(net)
+            if name in owners:
+                raise NetlistError(f"nets {owners[name]} and {net} are both {name} in SPICE")
+            nets[net], owners[name] = name, net
+        return nets[net]
+
+    lines = [f".subckt {TOP} {' '.join(PORTS)} {' '.join(SUPPLIES.values())}"]
+    instance_names, dropped = set(), 0
+    for cell, name, connections in instances:
+        if cell not in orders:
+            raise NetlistError(f"{name} is a {cell}, which is not in {CELL_SPICE.name}")
+        signals = [pin for pin in orders[cell] if pin not in SUPPLIES]
+        if not signals:
+            dropped += 1
             continue
-        for index, bit in enumerate(data["bits"]):
-            if isinstance(bit, int) and bit not in names:
-                suffix = f"_{index}" if len(data["bits"]) > 1 else ""
-                names[bit] = spice_name(name) + suffix
-    return names
-
-
-def convert(module, orders, header):
-    names = net_names(module)
-    missing = set(PORTS) - set(names.values())
-    if missing:
-        sys.exit(f"ports missing from the netlist: {sorted(missing)}")
-
-    lines = [header, "", f".subckt {TOP} {' '.join(PORTS)} VDDL VSS"]
-    for index, (cell_name, cell) in enumerate(sorted(module["cells"].items())):
-        kind = cell["type"]
-        if kind not in orders:
-            sys.exit(f"cell {cell_name} of type {kind} is not in {CELL_SPICE}")
-        if cell_name.startswith("$"):
-            instance = f"x{index}_{kind.removeprefix('sg13g2_')}"
-        else:
-            instance = "x" + spice_name(cell_name)
-
+        stray = set(connections) - set(signals)
+        if stray:
+            raise NetlistError(f"{name} ({cell}) has no pins {sorted(stray)}")
+        instance = "x" + spice_name(name, prefix="")
+        if instance in instance_names:
+            raise NetlistError(f"two instances are {instance} in SPICE")
+        instance_names.add(instance)
         pins = []
-        for pin in orders[kind]:
+        for pin in orders[cell]:
             if pin in SUPPLIES:
                 pins.append(SUPPLIES[pin])
-                continue
-            bits = cell["connections"].get(pin)
-            if not bits:
+            elif connections.get(pin) is None:
                 pins.append(f"unconnected_{instance}_{pin}")
-                continue
-            bit = bits[0]
-            if not isinstance(bit, int):
-                sys.exit(f"{cell_name}.{pin} is tied to constant {bit} without a tie cell")
-            pins.append(names.get(bit, f"net_{bit}"))
-        lines.append(f"{instance} {' '.join(pins)} {kind}")
-    lines += [f".ends {TOP}", ""]
-    return "\n".join(lines)
+            else:
+                pins.append(net_name(connections[pin]))
+        lines.append(f"{instance} {' '.join(pins)} {cell}")
+    lines.append(f".ends {TOP}")
+    return lines, dropped
 
 
 def main():
-    parser = argparse.ArgumentParser(description="synthesise the sequencer onto the kit cells as a SPICE netlist")
-    parser.add_argument("--source", default=ROOT / "rtl/sequencer.sv", type=Path)
+    parser = argparse.ArgumentParser(description=__doc__)
+    default = ROOT / "build" / "flow" / "results" / DESIGN / "6_final.v"
+    parser.add_argument("--netlist", default=default, type=Path, help="the flow's final gate netlist")
     parser.add_argument("--output", default=ROOT / "build/rtl/sequencer.spice", type=Path)
     arguments = parser.parse_args()
 
-    build = arguments.output.parent
-    build.mkdir(parents=True, exist_ok=True)
-    json_path = build / "sequencer.json"
-    version = synthesise(arguments.source, json_path, build / "sequencer_yosys.log", build / "sequencer_stat.txt")
+    try:
+        lines, dropped = convert(arguments.netlist.read_text(), kit_pin_orders(CELL_SPICE))
+    except (NetlistError, OSError) as error:
+        sys.exit(f"sequencer_netlist: {error}")
+    header = [
+        f"* generated by flow/sequencer_netlist.py from {arguments.netlist.name}, the final gate netlist of",
+        "* rtl/sequencer.sv from the OpenROAD flow (flow/run_flow.py), do not edit",
+        f"* cells with supply pins only (fill, tap, decap) left out: {dropped}",
+    ]
+    netlist = "\n".join(header + [""] + lines) + "\n"
 
-    design = json.loads(json_path.read_text())
-    module = design["modules"][TOP]
-    header = f"* generated from rtl/sequencer.sv by flow/sequencer_netlist.py with {version}, do not edit"
-    netlist = convert(module, kit_pin_orders(CELL_SPICE), header)
+    arguments.output.parent.mkdir(parents=True, exist_ok=True)
     arguments.output.write_text(netlist)
-
     counts = {}
-    for cell in module["cells"].values():
-        counts[cell["type"]] = counts.get(cell["type"], 0) + 1
+    for line in lines[1:-1]:
+        cell = line.split()[-1]
+        counts[cell] = counts.get(cell, 0) + 1
     print(f"{arguments.output}: {sum(counts.values())} cells")
-    for kind, count in sorted(counts.items()):
-        print(f"  {count:3d} {kind}")
+    for cell, number in sorted(counts.items()):
+        print(f"  {number:3d} {cell}")
 
 
 if __name__ == "__main__":
