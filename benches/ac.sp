@@ -18,6 +18,13 @@ xdut inp inn outp outn g1 g0 bias_on boost clamp iref vdd vddl 0 algshuntvga
 .control
 op
 let code = v(codevalue)
+
+* pin levels for the datasheet
+let input_cm_v = (v(inp)+v(inn))/2
+let output_cm_v = (v(outp)+v(outn))/2
+let iref_pin_v = v(iref)
+print input_cm_v output_cm_v iref_pin_v
+
 ac dec 50 10meg 20g
 let sdd21 = db(2*(v(outp)-v(outn)))
 let sdd11 = db(2*v(p)-1)
