@@ -595,3 +595,36 @@ CI time with the drawn core
    The wake benches cost most: a supply-order run takes about 8 minutes here against about 3 on
    the schematic, with the extracted input stage and the reltol of 5e-5 that it needs at ss_cold
    (above) both in the deck; which of the two costs more was not measured.
+
+Model, logic and flow
+---------------------
+
+The failures met while building the real-number model, its bench, the logic benches and the
+sequencer's flow. Runs are ``signoff sim signoff/algshuntvga.toml model --corner tt`` with the
+input and gain stages extracted, unless a line says otherwise.
+
+Two poles that could not follow the low codes
+   The first fit of the composed block responses with a gain and two real poles put both poles
+   of codes 00 and 01 at the top of the search grid (731 GHz), because the response of code 00
+   rises from 3.1 dB at 100 MHz to 9.2 dB at 10 GHz. The emitter capacitance of the gain stage
+   makes a zero with the 1080 Ω branch. The model now has one zero per code besides the two
+   poles, and the fit follows the composed response within 0.05 dB from 100 MHz to 10 GHz at
+   every code at tt.
+
+Clamp read across the node it shunts
+   The first run gave clamp_db = 0 dB, because the deck divided the output by the output
+   buffer's input, which the clamp pulls together with the output. The ratio is now taken from
+   the gain stage's input, and reads −5.4 dB at tt.
+
+A circuit fault that the model sees
+   The fault must take the model's code-11 gain below 18 dB. Two slips in the output buffer did
+   not: its collector-rail resistor at 7.21 µm instead of 2.71 µm moved the composed gain by
+   0.5 dB, and its four follower emitter resistors at 8.9 µm instead of 0.89 µm by 2.6 dB (19.4 dB
+   at tt). The clamp's gate wired to EN_B instead of CLP_B holds the clamp on while the macro is
+   biased and gives 16.5 dB at tt, which the row on model_gain_db catches.
+
+Density markers in the flow's DRC
+   With the deck's density rules on, the routed sequencer gave 15 markers, all global or 800 µm
+   window density rules of Activ, GatPoly, Metal1 to Metal5, TopMetal1 and TopMetal2, and no
+   other rule failed. Density is judged on the filled chip, so the flow script runs the deck
+   with its density rules off, and says so.

@@ -49,8 +49,8 @@ First review
      - BOOST switches in a diode ten times wider with the tenfold current, so the line aims at
        its final voltage (``bias_distributor``).
      - row wake_up at every corner; the wake bench prints peak supply current and the highest
-       VCE during wake-up. The stopped-clock case of the logic bench is not built yet and is
-       listed as pending.
+       VCE during wake-up; the stopped-clock case of the logic bench (row logic_bench), with CLK
+       held low and held high
    * - 5
      - A cross-coupled level shifter keeps its state when VDDL is absent, so the bias may turn
        on with VDD alone, or stay on after VDDL is lost.
@@ -101,7 +101,8 @@ Second review
      - Partly fixed. Each degeneration branch is a T with its switch in the middle, sized to
        its branch, which cuts the emitter capacitance. The worst step error across the band
        stayed above 1 dB until npn tails took the nmos drains off the emitters (review of the
-       first cut, repair 5); it is now met.
+       first cut, repair 5). It was then met on the schematic, and is missed again with the
+       drawn gain stage (design notes, Drawn core), after three recorded attempts.
      - own row gain_step_wide (steps bench, 100 MHz to 3 GHz)
    * - 3
      - With PD low while a supply arrives, the sequencer is never reset, so READY can be high
@@ -158,7 +159,8 @@ names its failing case, its fix and what covers it; the design notes give the ru
        design notes; the stage-ordered wake-up that holds the row (1.45 V at typical) left the
        power-down operating point unsolved in ngspice and is not in the circuits.
      - own rows wake_vce, wake_vdd_first_vce and wake_vddl_first_vce, pending with their best
-       figures; the pending row wake_follower_vce went
+       figures and their three attempts as out_of_reach records; the pending row
+       wake_follower_vce went
    * - 4
      - Load resistors above the rppd current density, 1.44 to 1.49 mA/um at rest.
      - Loads widened; one run with the kit's resistor self-heating on, outside CI (design
@@ -170,7 +172,7 @@ names its failing case, its fix and what covers it; the design notes give the ru
        same degeneration. The level shifter lost its latches and VDDL detector for ratioed
        stages, because with them the operating point of the npn bias was not found at some
        corners and samples.
-     - own row bias_error (op) at every corner; gain_step_wide rerun and now met
+     - own row bias_error (op) at every corner; gain_step_wide rerun and met on the schematic
    * - 6
      - Crossings that miss: gain at slow transistors with low resistors, VCE at fast and hot
        with high resistors, and the op bench stopping before 10 dB past compression.
@@ -192,3 +194,17 @@ names its failing case, its fix and what covers it; the design notes give the ru
      - Supply-order runs end 100 ns after PD falls; a time table per bench and corner in the
        design notes.
      - the time table in the design notes
+   * - 10
+     - READY rises with the clamp's release, 2 to 3 ns before the tone is within 1 dB, so a
+       logic bench that asks for a settled output at READY fails a faithful model.
+     - The logic testbench asks for the model's output within 1 dB of its final amplitude by
+       100 ns after PD falls, over whole cycles of the tone.
+     - row logic_bench (benches/logic_tb.sv, 1,000 seeded phases of PD against CLK)
+   * - 11
+     - A model fitted to a run and compared with the same run measures only its discrete-time
+       poles, so model_gain could never fail, and a circuit fault would move both sides.
+     - The model bench builds the model from block runs (each block loaded by its next stage)
+       and compares it with a whole-chain transistor run of the same 1 GHz tone. The planted
+       circuit fault for the model takes the model's own code-11 gain below 18 dB.
+     - row model_gain and own row model_gain_code3 (model) at every corner; the fault
+       tests/faults/clamp_on_enable.patch

@@ -1,12 +1,16 @@
 #!/usr/bin/env python3
-"""Datasheet plots from the waveforms of a sign-off run at typical.
+"""Datasheet plots from a sign-off run.
 
-Writes doc/gain.png, doc/match.png and doc/wake.png. Each plot names the run folder it
-was drawn from; the figures come from the schematic.
+Writes doc/gain.png, doc/match.png and doc/wake.png from the typical waveforms, and
+doc/smith.png from the noise parameters of every corner. Each plot names the run folder it
+was drawn from and the netlist its figures come from.
 """
 
 import argparse
+import cmath
+import math
 import os
+import re
 import sys
 
 import matplotlib
@@ -16,7 +20,10 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "measure"))
-from tone import read_wrdata  # noqa: E402
+from tone import envelope, read_wrdata  # noqa: E402
+
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)", re.M)
 
 
 def load(folder, name, columns):
@@ -24,6 +31,50 @@ def load(folder, name, columns):
     if not os.path.exists(path):
         sys.exit(f"plots: missing {path}")
     return read_wrdata(path, columns)
+
+
+def printed(folder):
+    path = os.path.join(folder, "command.log")
+    if not os.path.exists(path):
+        sys.exit(f"plots: missing {path}")
+    with open(path, encoding="utf-8", errors="replace") as stream:
+        return {name: float(value) for name, value in FIGURE.findall(stream.read())}
+
+
+def smith_plot(spec, source, path):
+    figure, axis = plt.subplots(figsize=(4.6, 4.6))
+    circle = np.exp(1j * np.linspace(0, 2 * math.pi, 400))
+    axis.plot(circle.real, circle.imag, color="black", linewidth=0.8)
+    for resistance in (0.2, 0.5, 1, 2, 5):
+        centre, radius = resistance / (1 + resistance), 1 / (1 + resistance)
+        points = centre + radius * circle
+        axis.plot(points.real, points.imag, color="grey", linewidth=0.3)
+    for reactance in (0.2, 0.5, 1, 2, 5):
+        for sign in (1, -1):
+            centre, radius = 1 + 1j * sign / reactance, 1 / reactance
+            points = centre + radius * circle
+            points = points[np.abs(points) <= 1.0001]
+            axis.plot(points.real, points.imag, color="grey", linewidth=0.3, linestyle="none", marker=".",
+                      markersize=0.4)
+    axis.axhline(0, color="grey", linewidth=0.3)
+    for index, corner in enumerate(CORNERS):
+        figures = printed(os.path.join(spec, "noiseparam", corner))
+        optimum = cmath.rect(figures["gamma_opt_mag"], math.radians(figures["gamma_opt_deg"]))
+        conjugate = cmath.rect(figures["s11_mag"], -math.radians(figures["s11_deg"]))
+        colour = f"C{index}"
+        axis.plot([optimum.real, conjugate.real], [optimum.imag, conjugate.imag], color=colour, linewidth=0.8)
+        axis.plot(optimum.real, optimum.imag, "o", color=colour, markersize=5, label=f"{corner} Γopt")
+        axis.plot(conjugate.real, conjugate.imag, "x", color=colour, markersize=6, label=f"{corner} S11*")
+    axis.set_xlim(-0.2, 0.5)
+    axis.set_ylim(-0.35, 0.35)
+    axis.set_aspect("equal")
+    axis.set_xlabel("real")
+    axis.set_ylabel("imaginary")
+    axis.set_title("Γopt and S11* at 1 GHz, code 11, 100 Ω", fontsize=10)
+    axis.legend(fontsize=6, loc="lower left", ncol=2)
+    figure.text(0.01, 0.01, source, fontsize=5)
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.savefig(path, dpi=100)
 
 
 def frequency_plot(curves, column, label, title, xlim, ylim, limit, corner, source, path):
@@ -50,8 +101,10 @@ def main():
                         help="the spec folder of a sign-off run")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--out", default="doc")
+    parser.add_argument("--netlist", default="input and gain stages extracted, other blocks schematic")
     args = parser.parse_args()
-    source = f"schematic, {args.corner}, run folder {os.path.normpath(args.spec)}"
+    netlist = args.netlist
+    source = f"{netlist}, {args.corner}, run folder {os.path.normpath(args.spec)}"
 
     curves = {}
     for code in range(4):
@@ -64,23 +117,32 @@ def main():
                    (1e8, 2e10), (-30, 0), -10, "upper left", source, os.path.join(args.out, "match.png"))
 
     folder = os.path.join(args.spec, "wake", f"{args.corner}_gain_code_3")
-    wake = load(folder, "wake.txt", ["time", "vod", "v(pd)", "v(ready)", "idd"])
+    wake = load(folder, "wake.txt", ["time", "vod", "v(pd)", "v(boost)", "v(clamp)", "v(ready)"])
     time_ns = wake["time"] * 1e9
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True)
-    top.plot(time_ns, wake["vod"] * 1e3, linewidth=0.5)
+    starts, amplitudes = envelope(wake["time"], wake["vod"], 1e9, 0.0, wake["time"][-1])
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.6), sharex=True,
+                                         gridspec_kw={"height_ratios": [1, 1.4]})
+    top.plot(time_ns, wake["vod"] * 1e3, linewidth=0.4, color="C0")
+    top.step((starts + 0.5e-9) * 1e9, amplitudes * 1e3, where="mid", color="C3", linewidth=1,
+             label="envelope, per period")
     top.set_ylabel("output (mV)")
     top.set_title("Wake-up with a 10 mV, 1 GHz tone, code 11", fontsize=10)
+    top.legend(fontsize=7, loc="upper left")
     top.grid(True, linewidth=0.3)
-    bottom.plot(time_ns, wake["v(pd)"], label="PD")
-    bottom.plot(time_ns, wake["v(ready)"], label="READY")
-    bottom.plot(time_ns, np.asarray(wake["idd"]) * 1e3 / 25, label="IDD / 25 mA")
+    logic = wake["v(pd)"].max()
+    for offset, name in enumerate(["v(pd)", "v(boost)", "v(clamp)", "v(ready)"]):
+        level = 3 - offset
+        bottom.plot(time_ns, level * 1.5 + wake[name] / logic, linewidth=1)
+        bottom.text(time_ns[-1] + 1, level * 1.5 + 0.3, name[2:-1].upper(), fontsize=8)
+    bottom.set_yticks([])
     bottom.set_xlabel("time (ns)")
-    bottom.set_ylabel("V")
-    bottom.legend(fontsize=8, loc="center right")
-    bottom.grid(True, linewidth=0.3)
+    bottom.grid(True, axis="x", linewidth=0.3)
     figure.text(0.01, 0.01, source, fontsize=6)
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.tight_layout(rect=(0, 0.03, 0.95, 1))
     figure.savefig(os.path.join(args.out, "wake.png"), dpi=100)
+
+    smith_plot(args.spec, f"{netlist}, every corner, run folder {os.path.normpath(args.spec)}",
+               os.path.join(args.out, "smith.png"))
 
 
 if __name__ == "__main__":

@@ -78,7 +78,7 @@ def deck(bench, devices, gain_code):
                 line = f".include {(Path(bench).resolve().parent / included).resolve()}"
         body.append(line)
 
-    saves = ["v(outp)", "v(outn)", "v(pd)", "v(ready)", "vdd#branch"]
+    saves = ["v(outp)", "v(outn)", "v(pd)", "v(boost)", "v(clamp)", "v(ready)", "vdd#branch"]
     lets, vectors = [], []
     for index, device in enumerate(devices):
         saves += [f"v({device.collector})", f"v({device.emitter})", device.current_vector]
@@ -88,7 +88,7 @@ def deck(bench, devices, gain_code):
     control = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8",
                "save " + " ".join(dict.fromkeys(saves)), "run",
                "let vod = v(outp)-v(outn)", "let idd = -i(vdd)", *lets,
-               "wrdata wake.txt vod v(pd) v(ready) idd " + " ".join(vectors), ".endc"]
+               "wrdata wake.txt vod v(pd) v(boost) v(clamp) v(ready) idd " + " ".join(vectors), ".endc"]
     return (preamble(lines[0]) + f".param gain_code={gain_code}\n" + "\n".join(body) + "\n"
             + "\n".join(control) + "\n.end\n")
 

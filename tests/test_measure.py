@@ -215,7 +215,7 @@ def test_wake_deck_adds_the_top_and_probes_every_device(signoff_settings):
     assert ".param gain_code=3" in lines and "run" in lines
     assert "let vce1 = v(c2)-v(e2)" in lines and "let ic2 = @q.xdut.off.qnpn13g2[ic]" in lines
     assert [line for line in lines if line.startswith("wrdata")] == [
-        "wrdata wake.txt vod v(pd) v(ready) idd vce0 ic0 vce1 ic1 vce2 ic2"]
+        "wrdata wake.txt vod v(pd) v(boost) v(clamp) v(ready) idd vce0 ic0 vce1 ic1 vce2 ic2"]
     assert [line.lower() for line in lines].count(".end") == 1 and lines[-1] == ".end"
 
 

@@ -33,58 +33,21 @@ optimum is measured with the wide-band frequency-variation method (Hu and Sang).
 ## Results
 
 The input stage and the gain stage are simulated from their extracted layouts, the other blocks
-from their schematics. The last two columns give the schematic figures of the run before the
-layout, with estimated wire loads, so that the layout's cost can be read off.
+from their schematics, in one run of `signoff run signoff/algshuntvga.toml`. The model rows
+come from the real-number model in Icarus, built from block runs at the same corner, and the
+logic and flow rows from Icarus and the kit's OpenROAD flow. The table is written by
+`doc/results.py` from that run.
 
-| Row | Limit | Extracted, tt | Extracted, worst | At | Schematic, tt | Schematic, worst |
-|---|---|---|---|---|---|---|
-| Gain at code 11, \|Sdd21\| into 100 Ω | ≥ 18 dB | 21.6 dB | 21.2 dB | ff_cold | 21.7 dB | 21.3 dB |
-| −3 dB bandwidth at code 11 | ≥ 3 GHz | 9.5 GHz | 7.6 GHz | ss_hot | 10.1 GHz | 8.1 GHz |
-| Worst S11, 100 MHz to 3 GHz, every code | ≤ −10 dB | −19.1 dB | −17.2 dB | ss_hot | −18.6 dB | −16.8 dB |
-| Gain step error at 1 GHz | ≤ 1 dB | 0.39 dB | 0.45 dB | ff_cold | 0.46 dB | 0.51 dB |
-| Gain step error, 100 MHz to 3 GHz (own row) | ≤ 1 dB | 0.93 dB | 1.28 dB | ss_hot, **missed** | 0.62 dB | 0.82 dB |
-| Noise figure at 1 GHz, code 11 | ≤ 6 dB | 2.85 dB | 3.52 dB | ss_hot | 2.85 dB | 3.52 dB |
-| \|Γopt − S11*\| at 1 GHz (stretch, and own stretch row at every corner) | ≤ 0.2 | 0.144 | 0.165 | ss_cold | 0.145 | 0.166 |
-| Lowest μ, 10 MHz to 50 GHz | ≥ 1 | 1.47 | 1.40 | ff_cold | 1.46 | 1.40 |
-| Input-stage loop, smallest \|1 + T\| (own row) | ≥ 0.5 | 0.89 | 0.86 | ss_hot | 0.94 | 0.91 |
-| Highest VCE of a biased npn13G2 | ≤ 1.5 V | 1.39 V | 1.45 V | ss_hot | 1.39 V | 1.45 V |
-| Highest VCE of a biased npn13G2 during wake-up (own rows) | ≤ 1.5 V | 2.01 V | 2.45 V | ss_hot, **missed** | 2.01 V | 2.41 V |
-| Highest rppd current density (own row) | ≤ 1.2 mA/µm | 0.76 mA/µm | 0.89 mA/µm | ss_hot | 0.76 mA/µm | 0.89 mA/µm |
-| Tail current against its ratio of IREF (own row) | ≤ 5 % | 0.56 % | 3.58 % | ss_hot | 0.56 % | 3.58 % |
-| Tone gain after READY, whole chain | ≥ 18 dB | 22.4 dB | 22.1 dB | ff_cold | 22.4 dB | 22.1 dB |
-| Wake-up, PD falling to tone within 1 dB | ≤ 100 ns | 58 ns | 58 ns | every corner | 58 ns | 58 ns |
-| Wake-up after VDD first / VDDL first (own rows) | ≤ 100 ns | 58 / 58 ns | 59 / 59 ns | ss_hot, ss_cold | 58 / 58 ns | 59 / 59 ns |
-| Power-down current, VDD + VDDL + IREF | ≤ 20 µA | | 3.3 µA | ff_cold, 100 C | | 3.3 µA |
-| Highest base voltage in power-down, 1 µA forced | ≤ 0.1 V | 4.0 mV | 5.7 mV | ss_hot | 4.0 mV | 5.7 mV |
-| Active power | ≤ 90 mW | 65.2 mW | | tt only | 65.2 mW | |
-| Gain at code 11 over 30 mismatch samples | ≥ 18 dB | 20.8 dB (lowest) | | tt only | 21.1 dB | |
-| Output offset, sigma of 30 samples (reported) | | 26.8 mV | | tt only | 31.4 mV | |
-| Output 1 dB compression (stretch) | ≥ 0.6 Vppd | 0.99 Vppd | 0.76 Vppd | ss_hot | 0.99 Vppd | 0.76 Vppd |
-| Area of the input stage / gain stage (reported) | | 4149 / 3283 µm² | | drawn | | |
+<!-- results.py: summary -->
+<!-- end -->
 
-The noise optimum against the conjugate of S11 at 1 GHz, code 11, from the noiseparam bench
-(frequency-variation method) of the same run, with the input and gain stages extracted. NFmin
-is 10 log(1 + Tmin/290 K); NF is NFmin plus the printed NF − NFmin (nf_excess_db), with the
-100 Ω differential source.
-
-| Corner | Γopt | S11* | \|Γopt − S11*\| | NFmin | NF |
-|---|---|---|---|---|---|
-| tt | 0.195 ∠ 8.6° | 0.060 ∠ 35.3° | 0.144 | 2.74 dB | 2.85 dB |
-| ss_hot | 0.238 ∠ 8.0° | 0.095 ∠ 25.3° | 0.150 | 3.34 dB | 3.52 dB |
-| ss_cold | 0.248 ∠ 7.4° | 0.090 ∠ 26.0° | 0.165 | 2.48 dB | 2.64 dB |
-| ff_cold | 0.140 ∠ 10.4° | 0.031 ∠ 70.9° | 0.128 | 2.35 dB | 2.40 dB |
-
-The extracted figures come from one run of `signoff run signoff/algshuntvga.toml`, with the
-input and gain stages as Magic extracts them and the other blocks as hand-written SPICE with
-junction areas and estimated wire loads, the sequencer synthesised to kit cells (or run in
-Icarus through d_cosim in the wake bench). None comes from the model, which does not exist yet.
 [doc/results.md](doc/results.md) gives every row at every corner, and
-[doc/datasheet.md](doc/datasheet.md) the curves. The run ends in SIGNOFF OPEN: the model, the
-logic benches and the sequencer's flow are not built yet, and the wake-up VCE rows and the
-band-wide step row are missed. `signoff/pending` lists each of them. The crossings of process,
-passives, supply and temperature that missed on the first cut are held by
-`signoff run signoff/crossings.toml`, which ends in SIGNOFF PASS, and the drawn blocks by their
-own configurations, which end in SIGNOFF PASS.
+[doc/datasheet.md](doc/datasheet.md) the characteristics, the noise parameters at every corner
+and the curves. The run ends in SIGNOFF OPEN, because the three wake-up VCE rows and the
+band-wide step row are missed after three recorded attempts each, and the kit's DRC deck misses
+three of the layout rule test cases. `signoff/pending` lists each of them. The crossings of
+process, passives, supply and temperature that missed on the first cut are held by
+`signoff run signoff/crossings.toml`, and the drawn blocks by their own configurations.
 
 ## Layout
 
@@ -119,9 +82,10 @@ three of its test cases, as `signoff/pending` says.
 ## Use
 
 The project needs `signoff`, the sign-off command installed on the design machine, together
-with ngspice, Icarus Verilog, Yosys and the IHP SG13G2 kit under `$PDK_ROOT`. `make setup`
-installs the Python packages (KLayout's among them), synthesises the sequencer and draws the
-blocks. Set up, then run the tests and the whole sign-off:
+with ngspice, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts under
+`$FLOW_HOME`, KLayout and the IHP SG13G2 kit under `$PDK_ROOT`. `make setup` installs the Python
+packages (KLayout's among them), takes the sequencer through the kit's OpenROAD flow, converts
+its routed gate netlist to SPICE and draws the blocks. Set up, then run the tests and the whole sign-off:
 
 ```
 make setup
@@ -130,7 +94,9 @@ make check
 
 `make check` measures LU.b and the wide-line spacing on the drawn blocks, runs the tests in
 `tests/` and runs `signoff run` on each configuration in `signoff/`.
-Only a last line of SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that everything that failed
+Only a last line of SIGNOFF PASS is a sign-off.
+`make eyes` and `make sweep` run the model's long records into `doc/`, and `make plots` draws
+the datasheet's curves and writes its tables from the last sign-off run. SIGNOFF OPEN means that everything that failed
 is listed in `signoff/pending`, which holds every row of the specification that is not met yet
 and every part that is not built yet, each with its reason.
 
@@ -203,9 +169,10 @@ The design notes (`doc/design_notes.rst`) record the failures met while building
 | `circuits/` | one subcircuit per block, and the top subcircuit `algshuntvga` |
 | `layout/` | the drawn blocks' klayout.db scripts, the kit helpers they share and the LU.b and wide-line spacing measure |
 | `rtl/` | the sequencer |
-| `benches/` | ngspice decks, one per bench, and their shared parts |
+| `benches/` | ngspice decks, one per bench, and their shared parts, and the logic and reset testbenches |
 | `measure/` | measurement scripts, the noise-parameter extractor and the command benches |
-| `flow/` | synthesis of the sequencer into a transistor-level netlist of kit cells |
+| `flow/` | the sequencer's OpenROAD flow script, configuration and constraints, and the conversion of its routed netlist to kit-cell SPICE |
+| `model/` | the real-number model, its tone and eye testbenches, the gain sweep and the typical parameters that the model bench generates |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list; `signoff/drawn/` the corners and cells that the two block configurations share |
 | `tests/` | tests of the measurement scripts and the sequencer, own inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | design notes, review findings and plots |
+| `doc/` | datasheet, results by corner, design notes, review findings, model records and plots |

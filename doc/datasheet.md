@@ -1,14 +1,49 @@
 # ALG Shunt VGA datasheet
 
-ALG Shunt VGA is a differential shunt-feedback variable-gain amplifier on IHP SG13G2, matched
-to 100 Ω differential, with four gain codes 6 dB apart and at least 18 dB at code 11 up to
-3 GHz. It runs from 2.5 V with 1.2 V logic, takes a 100 µA PTAT reference current, and wakes
-from power-down under a 200 MHz clocked sequencer. Pins and their rules are in the README.
+ALG Shunt VGA is a hard macro on IHP SG13G2 for the receive front end of an optical-link chip.
+It is a differential shunt-feedback variable-gain amplifier matched to a 100 Ω differential
+line, with four gain codes 6 dB apart and at least 18 dB at code 11 up to 3 GHz, into the next
+stage's 100 Ω differential input. It runs from 2.5 V with 1.2 V logic, takes a 100 µA PTAT
+reference current, and wakes from power-down under a 200 MHz clocked sequencer.
 
-Every figure here comes from the last sign-off run, with the input stage and the gain stage as
-Magic extracts their layouts and the other blocks as hand-written SPICE with junction areas and
-estimated wire loads. None comes from the real-number model, which does not exist yet. The
-tables name the run that made them.
+The input stage is an npn13G2 pair whose collectors feed back to their bases through about
+450 Ω of rppd. The feedback resistor sets the input match, and with base resistance it makes
+about equal shares of the noise, which places the noise optimum near the conjugate of S11 at
+every corner. The optimum is measured with the wide-band frequency-variation method of Hu and
+Sang. The gain stage is a degenerated npn13G2 pair whose four degeneration branches are switched
+by a thermometer code decoded from G1 and G0. The output buffer is a pair of emitter followers
+with a pmos clamp between their bases, which holds the differential output near zero while the
+bias settles.
+
+```
+   INP ──┐  ┌─────────────┐   ┌─────────────┐   ┌───────────────┐
+         ├──┤ input_stage ├───┤ gain_stage  ├───┤ output_buffer ├──┬── OUTP
+   INN ──┘  │ shunt RF    │   │ switched RE │   │ EF, clamp     │  └── OUTN
+            └──────▲──────┘   └──▲──────▲───┘   └───▲───────▲───┘
+                   │ tails       │ tails│ S1..S3    │ tails │ clamp
+            ┌──────┴─────────────┴──────│───────────┴┐      │
+  IREF ─────┤ bias_distributor          │            │      │
+            │ mirrors, PD switches,     │            │      │
+            │ boost                     │            │      │
+            └──────▲────────────────────│────────────┘      │
+                   │ EN, BST            │                   │
+            ┌──────┴────────────────────┴───────────────────┴──┐
+            │ level_shifter, VDDL to VDD, ratioed, stateless    │
+            └──────▲────────────────────────────▲──────────────┘
+                   │ BIAS_ON, BOOST, CLAMP      │ T1..T3
+            ┌──────┴──────┐              ┌──────┴──────┐
+  PD, CLK ──┤ sequencer   ├── READY      │ code decode ├── G1, G0
+            └─────────────┘              └─────────────┘
+            VDDL domain (1.2 V)                          VDD domain (2.5 V) above
+```
+
+Every figure below comes from one run of `signoff run signoff/algshuntvga.toml` unless its
+table says otherwise, with the input stage and the gain stage as Magic extracts their layouts
+(capacitance only) and the other blocks as hand-written SPICE with junction areas and estimated
+wire loads. Figures marked as the model come from the real-number model in Icarus, built from
+block runs at the same corner. The corners are tt (2.5 V, 27 C), ss_hot (2.375 V, 100 C,
+passives and HBT at wcs), ss_cold (2.375 V, −20 C, wcs) and ff_cold (2.625 V, −20 C, bcs).
+[results.md](results.md) gives every row at every corner.
 
 ## Operating conditions
 
@@ -17,79 +52,152 @@ tables name the run that made them.
 | VDD | 2.375 V to 2.625 V |
 | VDDL | 1.08 V to 1.32 V |
 | Temperature | −20 C to 100 C |
-| IREF | 100 µA at 27 C, PTAT, compliance to VDD |
+| IREF | 100 µA at 27 C, PTAT, sourced into the pin |
 | CLK | 200 MHz |
 | Common-mode capacitance on INP, INN | at most 100 pF per pin |
 | Load | 100 Ω differential, up to 100 fF per pin |
 
+## Pins
+
+| Pin | Direction | Domain | Function |
+|---|---|---|---|
+| INP, INN | input | analog | 100 Ω differential input, DC level set by the input stage, so the source must float in common mode |
+| OUTP, OUTN | output | analog | into 100 Ω differential, with up to 100 fF from each pin to VSS |
+| G1, G0 | input | VDDL | gain code, 11 is the highest gain and 00 is 18 dB lower |
+| PD | input | VDDL | high powers down, asynchronous to CLK, the sequencer's only reset |
+| CLK | input | VDDL | 200 MHz clock for the wake-up sequencer |
+| READY | output | VDDL | high once the clamp has released |
+| IREF | input | analog | reference current, sourced into the pin |
+| VDD | supply | | analog supply |
+| VDDL | supply | | logic supply |
+| VSS | ground | | |
+
+The pin levels of the woken macro at code 11 come from the operating point of the ac bench.
+The IREF source must hold its current with the headroom in the last line.
+
+<!-- results.py: pins -->
+<!-- end -->
+
+PD must be high while VDD and VDDL come up and must be raised again after either supply has
+been lost. In power-down every npn13G2 base is pulled to VSS, so the input pins sit at 0 V and a
+source coupled through capacitors recharges them through the input stage when the macro wakes.
+
 ## Electrical characteristics
 
-The README's results table gives the typical and worst figure of every row, and
-[results.md](results.md) every row at every corner, all from `signoff run
-signoff/algshuntvga.toml`. The corners are tt (2.5 V, 27 C), ss_hot (2.375 V, 100 C, passives
-and HBT at wcs), ss_cold (2.375 V, −20 C, wcs) and ff_cold (2.625 V, −20 C, bcs).
+Min and max are the lowest and highest of the four corners, each corner taken at its worst
+code or sample where a row runs at several. A row with one figure is taken at tt alone or at
+no corner.
 
-Gain at code 11 is 21.2 to 21.9 dB over the corners, with −3 dB bandwidth of 7.6 GHz or more.
-The four codes sit 6 dB apart within 0.45 dB at 1 GHz. From 100 MHz to 3 GHz the first step
-departs from 6 dB by up to 0.93 dB at tt and 1.28 dB at ss_hot, because the emitter capacitance
-of the drawn gain stage lifts code 00 at high frequency (steps bench, extracted input and gain
-stages, last sign-off run).
+<!-- results.py: characteristics -->
+<!-- end -->
+
+## Gain and match
+
+![Differential gain at each code](gain.png)
+
+![Input match at each code](match.png)
+
+The code steps and their largest departure from 6 dB, from the steps bench:
+
+<!-- results.py: steps -->
+<!-- end -->
+
+The first step falls with frequency because capacitance at the gain stage's emitters
+bypasses the 1080 Ω degeneration of code 00, which lifts the gain of code 00 towards 3 GHz. The
+band-wide step row is missed at every corner and stands open with its three attempts.
+
+## Noise
+
+The noise parameters at 1 GHz and code 11 come from the noiseparam bench, which drives the
+amplifier from a matched 100 Ω source and from a 200 Ω source behind a 0.9 ns line, and extracts
+Tmin, N and Γopt from the noise temperature against the source reflection. N is Rn·Gopt. NF is
+that of the 100 Ω differential source, with the source at 290 K.
+
+<!-- results.py: noise -->
+<!-- end -->
+
+![Noise optimum and the conjugate of S11 at each corner](smith.png)
+
+## Power-down and wake-up
+
+While PD is high, BIAS_ON, BOOST and READY are low and CLAMP is high. When PD falls, BIAS_ON
+and BOOST rise at once. The sequencer gates CLK while PD is high and synchronises the release
+through two flip-flops. BOOST falls on the 4th rising CLK edge after PD falls, and CLAMP falls
+with READY rising on the 12th. PD rising returns every output to the power-down state at once.
+Without CLK the macro stays clamped with READY low.
+
+| Event | CLK edge after PD falls | Time at 200 MHz |
+|---|---|---|
+| BIAS_ON and BOOST rise | none | at once |
+| BOOST falls | 4th | 15 to 20 ns |
+| CLAMP falls, READY rises | 12th | 55 to 60 ns |
+| Output within 1 dB | | 2 to 3 ns after CLAMP falls |
+
+![Wake-up from power-down](wake.png)
+
+The diagram is the tt run of the wake bench, with the sequencer's RTL in Icarus through
+d_cosim and a 10 mV, 1 GHz tone through 100 pF coupling capacitors. During wake-up the input
+pair and the follower tails pass 1.5 V of VCE while they carry current, which the wake_vce rows
+hold as open. The pd, power and supply-order benches simulate the sequencer as the gate netlist
+that the kit's OpenROAD flow routes (`flow/run_flow.py`, 200 MHz, slow and fast Liberty with a
+5 % derate), so that what is timed is what is simulated. The flow's KLayout DRC runs with the
+deck's density rules off, because density is judged on the filled chip and a bare block of
+this size cannot meet it.
+
+The sequencer's RTL passes the logic testbench (`benches/logic_tb.sv`, the model standing in
+for the analog macro, PD falling at 1,000 seeded phases against CLK) and the reset test
+(`benches/reset_tb.sv`), whose figures are in the characteristics above and in the README.
+
+## Area and layout
 
 | Block | Size | Area |
 |---|---|---|
 | input_stage | 101.2 × 41.0 µm | 4149 µm² |
 | gain_stage | 52.2 × 62.9 µm | 3283 µm² |
 
-The areas are the bounding boxes of the drawn blocks (signoff's figures in the same run).
-
-## Noise parameters
-
-From the noiseparam bench (wide-band frequency-variation method, matched and mismatched
-source, 0.5 to 6 GHz) at 1 GHz and code 11, all four corners from the last sign-off run, with
-the input and gain stages extracted. N is Rn·Gopt.
-
-| Quantity | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|
-| Tmin (K) | 255 | 335 | 223 | 208 |
-| N | 0.297 | 0.391 | 0.261 | 0.241 |
-| Rn (Ω) | 44.0 | 63.4 | 43.2 | 31.8 |
-| \|Γopt\| | 0.195 | 0.238 | 0.248 | 0.140 |
-| ∠Γopt (deg) | 8.6 | 8.0 | 7.4 | 10.4 |
-| \|S11\| | 0.060 | 0.095 | 0.090 | 0.031 |
-| ∠S11 (deg) | −35.3 | −25.3 | −26.0 | −70.9 |
-| \|Γopt − S11*\| | 0.144 | 0.150 | 0.165 | 0.128 |
-
-The optimum stays within 0.17 of the conjugate of S11 at every corner (0.128 to 0.165). The
-noise figure with a 100 Ω differential source is 2.40 to 3.52 dB (noise and noiseparam benches,
-extracted input and gain stages, last sign-off run).
-
-
-## Power-down and wake-up
-
-In power-down the macro draws 3.3 µA from VDD, VDDL and IREF together at ff_cold and 100 C,
-with CLK running at 200 MHz into the transistor-level sequencer (pd bench, extracted input and
-gain stages, last sign-off run). The level shifter has no VDDL-present detector any more; its ratioed stages
-draw current only while their input is high, which is never the case in power-down.
-
-After PD falls, BOOST falls on the 4th CLK edge and READY rises on the 12th, 56.2 to 56.6 ns
-later. The tone at the output is within 1 dB of its final amplitude 58 to 59 ns after PD
-falls at every corner, also after either supply order, with the inputs driven through 100 pF
-coupling capacitors (wake benches, extracted input and gain stages). During wake-up the input
-pair, while the coupling capacitors charge, and the follower tails pass 1.5 V of VCE while
-carrying current: 1.92 to 2.45 V over the corners; the rows wake_vce, wake_vdd_first_vce and wake_vddl_first_vce
-are listed as open.
-
-## Curves
-
-Drawn by `doc/plots.py` from the tt waveforms of the sign-off run, and the layouts by
-`doc/layout_plots.py` from the GDS that `make layout` writes.
-
-![Differential gain at each code](gain.png)
-
-![Input match at each code](match.png)
-
-![Wake-up from power-down](wake.png)
+The areas are the bounding boxes of the drawn blocks, as the sign-off run measures them. The
+pictures are drawn by `doc/layout_plots.py` from the GDS that `make layout` writes.
 
 ![Input stage layout](layout_input_stage.png)
 
 ![Gain stage layout](layout_gain_stage.png)
+
+## Model
+
+`model/algshuntvga_model.sv` is a real-number model of the analog macro for Icarus at a fixed
+step, 1 ps in the model bench and the long records and 10 ps in the logic testbench. The sequencer's RTL drives its BIAS_ON, BOOST and CLAMP inputs. Its equations are:
+
+| Stage | Equation |
+|---|---|
+| input noise | e = EMF + n, n Gaussian with σ = noise_nv·√(1 / (2·step)), seeded |
+| gain and poles | Vlin(s) = e·10^(gain_db/20)/2 · (1 + s/ωz) / ((1 + s/ω1)(1 + s/ω2)), by the bilinear transform |
+| bias | Vlin times 1 − exp(−t/bias_tau) after BIAS_ON rises, and times 10^(clamp_db/20) while CLAMP is high |
+| compression | Vout = vsat·tanh(Vlin/vsat), differential |
+| power-down | both outputs at out_pd_v at once, the filter state cleared |
+
+The model bench (`measure/model_bench.py`) takes the parameters from block runs at each corner.
+The input stage loaded by the gain stage, and the gain stage and output buffer loaded by the
+next stage's 100 Ω, give an ac response per code, and their product is fitted with one zero and
+two poles from 100 MHz to 10 GHz. The zero follows the emitter capacitance that lifts the low
+codes. Tone steps of the output end at code 11 set the tanh level at the same 1 dB compression,
+.noise of the input stage with the source at 290 K gives the input noise density, and a short
+bias transient from power-down with the sequencer's BOOST timing gives the bias time constant.
+The bench then runs the whole chain on transistors with a 10 mV, 1 GHz tone at code 11 and
+drives the model in Icarus with the same tone, from PD falling with the sequencer's RTL.
+
+<!-- results.py: model -->
+<!-- end -->
+
+`make eyes` and `make sweep` run long records on the model alone, with the typical parameters
+in `model/tt.params`, and write [eyes.md](eyes.md) and [sweep.md](sweep.md).
+
+![PRBS15 eye at code 11, model](eyes.png)
+
+![Gain and compression at every code, model](sweep.png)
+
+## Open items
+
+`signoff/pending` lists what is not met. The three wake-up VCE rows and the band-wide step row
+are missed at every corner after three recorded attempts each, which the configuration keeps
+with the rows. The kit's DRC deck, as the sign-off runs it, misses three of the layout rule test
+cases, and `layout/rules.py` measures those rules on both drawn blocks instead.
