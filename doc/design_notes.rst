@@ -628,3 +628,11 @@ Density markers in the flow's DRC
    window density rules of Activ, GatPoly, Metal1 to Metal5, TopMetal1 and TopMetal2, and no
    other rule failed. Density is judged on the filled chip, so the flow script runs the deck
    with its density rules off, and says so.
+
+Bias transient stopped at ss_hot
+   The first clean-clone CI run with the model bench stopped at ss_hot, where ngspice found no
+   operating point of the chain in power-down for the bias transient (every node NaN). The
+   transient now reaches power-down as the wake benches do, by ramping both supplies in 10 ns
+   with BIAS_ON low, and BIAS_ON and BOOST rise at 40 ns. The outputs, which only junctions
+   reach in power-down, then sit at 1.31 V at tt and 0.12 V at ss_hot (out_pd_v), where the
+   operating point had put them at 0 V at tt.

@@ -21,6 +21,7 @@ TONE_FREQUENCY, TONE_AMPLITUDE = 1e9, 0.01
 CLOCK_PERIOD = 5e-9
 STEP_FIRST, STEP_DB, STEP_TIME, STEPS = 20e-3, 1.0, 3e-9, 20
 BIAS_TOLERANCE = 0.02
+BIAS_START, BIAS_STOP = 40e-9, 100e-9
 CELL_MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
 MODEL_SOURCES = ["model/algshuntvga_model.sv", "model/tone_tb.sv", "rtl/sequencer.sv"]
 
@@ -117,20 +118,24 @@ def compression_deck():
 
 
 def bias_deck(boost_fall):
-    """The whole chain from power-down, BIAS_ON and BOOST rising at 1 ns, the clamp held."""
-    return (preamble("ALG Shunt VGA model, bias transient from power-down", ["benches/balun.inc",
-                                                                          "benches/load.inc",
-                                                                          "benches/iref.inc"])
+    """The whole chain from power-down, BIAS_ON and BOOST rising at BIAS_START, the clamp held."""
+    # the supplies ramp with the macro powered down, so that the run reaches the power-down state
+    # by transient: its operating point was not found at ss_hot, as in the wake benches
+    rise, fall = BIAS_START, BIAS_START + boost_fall
+    return (preamble("ALG Shunt VGA model, bias transient from power-down",
+                     ["benches/balun.inc", "benches/load.inc", "benches/iref.inc"])
             + ".param gain_code=3\n"
-            + "vdd vdd 0 {vdd}\nvddl vddl 0 {vlogic}\n"
-            + "vg1 g1 0 {vlogic}\nvg0 g0 0 {vlogic}\n"
-            + "vbiason biasonsrc 0 pwl(0 0 1n 0 1.05n {vlogic})\n"
-            + f"vboost boostsrc 0 pwl(0 0 1n 0 1.05n {{vlogic}} {1e-9 + boost_fall:.6g} {{vlogic}} "
-              f"{1.05e-9 + boost_fall:.6g} 0)\n"
-            + "vclamp clampsrc 0 {vlogic}\n"
+            + "vdd vdd 0 pwl(0 0 10n {vdd})\nvddl vddl 0 pwl(0 0 10n {vlogic})\n"
+            + "bg1 g1 0 v=v(vddl)\nbg0 g0 0 v=v(vddl)\n"
+            + f"vbiasonshape biasonshape 0 pwl(0 0 {rise:.6g} 0 {rise + 50e-12:.6g} 1)\n"
+            + f"vboostshape boostshape 0 pwl(0 0 {rise:.6g} 0 {rise + 50e-12:.6g} 1 {fall:.6g} 1 "
+              f"{fall + 50e-12:.6g} 0)\n"
+            + "bbiason biasonsrc 0 v=v(vddl)*v(biasonshape)\nbboost boostsrc 0 v=v(vddl)*v(boostshape)\n"
+            + "bclamp clampsrc 0 v=v(vddl)\n"
             + "rbiason biasonsrc bias_on 1k\nrboost boostsrc boost 1k\nrclamp clampsrc clamp 1k\n"
             + "vsig src 0 0\nrsource src p 100\n" + CHAIN
-            + ".control\n" + WRITE + "tran 10p 60n 0 10p\n"
+            + ".option reltol=5e-5\n"
+            + ".control\n" + WRITE + f"tran 10p {BIAS_STOP:.6g} 0 10p\n"
             + "let tail = v(xdut.xout.et1)\nlet common = (v(outp)+v(outn))/2\n"
             + "wrdata bias.txt tail common\n.endc\n")
 
@@ -281,13 +286,14 @@ def characterise(folder):
     run(bias_deck(boost_fall), folder, "bias")
     columns = read_wrdata(folder / "bias.txt", ["time", "tail", "common"])
     time = columns["time"]
-    _, settled = settling(time, columns["tail"], BIAS_TOLERANCE)
-    if settled <= 1e-9:
+    after = time >= BIAS_START
+    _, settled = settling(time[after], columns["tail"][after], BIAS_TOLERANCE)
+    if settled <= BIAS_START:
         raise ModelError("the tail current moved before BIAS_ON rose")
-    parameters["bias_tau_ns"] = (settled - 1e-9) / math.log(1 / BIAS_TOLERANCE) * 1e9
+    parameters["bias_tau_ns"] = (settled - BIAS_START) / math.log(1 / BIAS_TOLERANCE) * 1e9
     parameters["out_cm_v"] = float(columns["common"][-1])
-    parameters["out_pd_v"] = float(np.mean(columns["common"][time < 0.9e-9]))
-    figures["bias_settled_ns"] = (settled - 1e-9) * 1e9
+    parameters["out_pd_v"] = float(np.mean(columns["common"][(time > BIAS_START - 10e-9) & (time < BIAS_START)]))
+    figures["bias_settled_ns"] = (settled - BIAS_START) * 1e9
     return parameters, figures
 
 
