@@ -636,3 +636,12 @@ Bias transient stopped at ss_hot
    with BIAS_ON low, and BIAS_ON and BOOST rise at 40 ns. The outputs, which only junctions
    reach in power-down, then sit at 1.31 V at tt and 0.12 V at ss_hot (out_pd_v), where the
    operating point had put them at 0 V at tt.
+
+CI time with the model, logic and flow
+   The clean-clone CI run with the model bench, the logic and reset benches, the flow and the
+   two new faults took 25 min 39 s and 144 core-minutes on 8 cores, against 12 min 18 s and 81
+   core-minutes before. The main configuration's spec group took 951 s and its faults 271 s
+   (the model fault runs the model bench at all four corners); the flow runs twice, once in
+   ``make setup`` for the SPICE sequencer and once as the flow bench, about 70 s each. Which
+   bench sets the spec group's critical path was not measured; the margin to 30 minutes is
+   4 min 21 s.

@@ -232,7 +232,11 @@ def characteristics(run):
         cells = [number(min(values.values())), number(typical) if typical is not None else "",
                  number(max(values.values()))]
         if len(values) == 1:
-            cells = ["", cells[1], ""]
+            (corner, value), = values.items()
+            side = 1 if corner == "tt" else (0 if "min" in run.specs[name] else 2)
+            cells = ["", "", ""]
+            cells[side] = number(value)
+            condition = condition if corner == "tt" else f"{condition}, {corner}"
         missed = [corner for corner, value in values.items() if not met(run, name, value)]
         limit = limit_text(run.specs[name]) + (" (**missed**)" if missed else "")
         lines.append(f"| {quantity} | {condition} | " + " | ".join(cells)
@@ -253,15 +257,21 @@ def summary(run):
         else:
             values = run.per_corner(name)
         unit = run.unit(name)
+        limit = f"{limit_text(spec)} {unit}".strip() if ("min" in spec or "max" in spec) else "reported"
         if not values:
-            lines.append(f"| {quantity} | {limit_text(spec)} {unit} | | | not measured | |")
+            lines.append(f"| {quantity} | {limit} | | | not measured | |")
             continue
         corner = (min if "min" in spec else max)(values, key=values.get)
         missed = "" if all(met(run, name, value) for value in values.values()) else ", **missed**"
-        typical = f"{number(values['tt'])} {unit}" if "tt" in values else ""
-        at = "no corner" if len(values) == 1 else corner + missed
-        lines.append(f"| {quantity} | {limit_text(spec)} {unit} | {typical} | "
-                     f"{number(values[corner])} {unit} | {at} | {run.source(name)} |")
+        typical = f"{number(values['tt'])} {unit}".strip() if "tt" in values else ""
+        if spec["figure"].split(".")[0] in ("logic", "reset", "flow"):
+            at = "no corner"
+        elif len(values) == 1:
+            at = f"{corner} only"
+        else:
+            at = corner + missed
+        lines.append(f"| {quantity} | {limit} | {typical} | "
+                     f"{number(values[corner])} {unit} | {at} | {run.source(name)} |".replace("  |", " |"))
     return "\n".join(lines) + "\n"
 
 
@@ -272,7 +282,7 @@ def pins(run, spec_folder):
     rows = [("Input common mode, INP and INN (V)", lambda c: figures[c]["input_cm_v"]),
             ("Output common mode, OUTP and OUTN (V)", lambda c: figures[c]["output_cm_v"]),
             ("IREF pin voltage (V)", lambda c: figures[c]["iref_pin_v"]),
-            ("Compliance the IREF source needs, VDD − V(IREF) (V)",
+            ("Headroom across the IREF source, VDD − V(IREF) (V)",
              lambda c: supply[c] - figures[c]["iref_pin_v"])]
     for label, value in rows:
         lines.append(f"| {label} | " + " | ".join(number(value(corner)) for corner in CORNERS) + " |")

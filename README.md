@@ -39,6 +39,36 @@ logic and flow rows from Icarus and the kit's OpenROAD flow. The table is writte
 `doc/results.py` from that run.
 
 <!-- results.py: summary -->
+| Row | Limit | tt | Worst | At | From |
+|---|---|---|---|---|---|
+| Gain at code 11, \|Sdd21\| into 100 Ω | ≥ 18 dB | 21.6 dB | 21.2 dB | ff_cold | extracted |
+| −3 dB bandwidth at code 11 | ≥ 3 GHz | 9.48 GHz | 7.64 GHz | ss_hot | extracted |
+| Worst S11, 100 MHz to 3 GHz, every code | ≤ -10 dB | −19.1 dB | −17.2 dB | ss_hot | extracted |
+| Gain step error at 1 GHz | ≤ 1 dB | 0.385 dB | 0.452 dB | ff_cold | extracted |
+| Gain step error, 100 MHz to 3 GHz (own row) | ≤ 1 dB | 0.927 dB | 1.28 dB | ss_hot, **missed** | extracted |
+| Noise figure at 1 GHz, code 11 | ≤ 6 dB | 2.85 dB | 3.52 dB | ss_hot | extracted |
+| \|Γopt − S11*\| at 1 GHz (stretch) | ≤ 0.2 | 0.144 | 0.165 | ss_cold | extracted |
+| Lowest μ, 10 MHz to 50 GHz | ≥ 1 | 1.47 | 1.40 | ff_cold | extracted |
+| Input-stage loop, smallest \|1 + T\| (own row) | ≥ 0.5 | 0.893 | 0.858 | ss_hot | extracted |
+| Highest VCE of a biased npn13G2 | ≤ 1.5 V | 1.39 V | 1.45 V | ss_hot | extracted |
+| Highest VCE during wake-up (own rows, worst of three) | ≤ 1.5 V | 2.01 V | 2.45 V | ss_hot, **missed** | extracted |
+| Highest rppd current density (own row) | ≤ 1.2 mA/µm | 0.756 mA/µm | 0.889 mA/µm | ss_hot | extracted |
+| Tail current against its ratio of IREF (own row) | ≤ 5 % | 0.562 % | 3.58 % | ss_hot | extracted |
+| Tone gain after READY, whole chain | ≥ 18 dB | 22.4 dB | 22.1 dB | ff_cold | extracted |
+| Wake-up, PD falling to tone within 1 dB | ≤ 100 ns | 58.0 ns | 58.0 ns | tt | extracted |
+| Power-down current, VDD + VDDL + IREF | ≤ 20 µA | | 3.51 µA | ff_cold only | extracted |
+| Highest base voltage in power-down, 1 µA forced | ≤ 0.1 V | 0.00402 V | 0.00571 V | ss_hot | extracted |
+| Active power | ≤ 90 mW | 65.2 mW | 65.2 mW | tt only | extracted |
+| Gain at code 11 over 30 mismatch samples, lowest | ≥ 18 dB | 20.8 dB | 20.8 dB | tt only | extracted |
+| Output offset, sigma of 30 samples (reported) | reported | 26.8 mV | 26.8 mV | tt only | extracted |
+| Output 1 dB compression (stretch) | ≥ 0.6 Vppd | 0.991 Vppd | 0.761 Vppd | ss_hot | extracted |
+| Model gain at code 11 (own row) | ≥ 18 dB | 21.9 dB | 21.4 dB | ff_cold | model |
+| Model against the whole chain | ≤ 0.5 dB | 0.00707 dB | 0.00982 dB | ss_cold | model against extracted |
+| Logic testbench failures | ≤ 0 | 0 | 0 | no corner | RTL and model, Icarus |
+| Unknown outputs after reset | ≤ 0 | 0 | 0 | no corner | RTL, Icarus |
+| Routing and DRC violations of the sequencer | ≤ 0 | 0 | 0 | no corner | routed sequencer, OpenROAD |
+| Setup slack, slow and fast, 5 % derate | ≥ 0 ns | 0.980 ns | 0.980 ns | no corner | routed sequencer, OpenROAD |
+| Hold slack, slow and fast, 5 % derate | ≥ 0 ns | 0.125 ns | 0.125 ns | no corner | routed sequencer, OpenROAD |
 <!-- end -->
 
 [doc/results.md](doc/results.md) gives every row at every corner, and

@@ -76,6 +76,12 @@ The pin levels of the woken macro at code 11 come from the operating point of th
 The IREF source must hold its current with the headroom in the last line.
 
 <!-- results.py: pins -->
+| Level | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| Input common mode, INP and INN (V) | 1.94 | 1.60 | 1.87 | 2.20 |
+| Output common mode, OUTP and OUTN (V) | 0.830 | 0.447 | 0.740 | 1.12 |
+| IREF pin voltage (V) | 1.14 | 1.40 | 1.19 | 0.995 |
+| Headroom across the IREF source, VDD − V(IREF) (V) | 1.36 | 0.976 | 1.18 | 1.63 |
 <!-- end -->
 
 PD must be high while VDD and VDDL come up and must be raised again after either supply has
@@ -89,6 +95,33 @@ code or sample where a row runs at several. A row with one figure is taken at tt
 no corner.
 
 <!-- results.py: characteristics -->
+| Quantity | Condition | Min | Typ | Max | Unit | Limit | From |
+|---|---|---|---|---|---|---|---|
+| Gain \|Sdd21\| | code 11, lowest from 100 MHz to 3 GHz | 21.2 | 21.6 | 21.9 | dB | ≥ 18 | extracted |
+| −3 dB bandwidth | code 11 | 7.64 | 9.48 | 11.5 | GHz | ≥ 3 | extracted |
+| S11 | every code, highest from 100 MHz to 3 GHz | −21.0 | −19.1 | −17.2 | dB | ≤ -10 | extracted |
+| Gain step error | between adjacent codes, at 1 GHz | 0.287 | 0.385 | 0.452 | dB | ≤ 1 | extracted |
+| Gain step error | between adjacent codes, 100 MHz to 3 GHz | 0.640 | 0.927 | 1.28 | dB | ≤ 1 (**missed**) | extracted |
+| Noise figure | code 11, 1 GHz, 100 Ω source at 290 K | 2.40 | 2.85 | 3.52 | dB | ≤ 6 | extracted |
+| \|Γopt − S11*\| | code 11, 1 GHz | 0.128 | 0.144 | 0.165 |  | ≤ 0.2 | extracted |
+| Output 1 dB compression | code 11, 1 GHz | 0.761 | 0.991 | 0.991 | Vppd | ≥ 0.6 | extracted |
+| Lowest μ | codes 00 and 11, 10 MHz to 50 GHz | 1.40 | 1.47 | 1.54 |  | ≥ 1 | extracted |
+| Input-stage loop, smallest \|1 + T\| | code 11 | 0.858 | 0.893 | 0.896 |  | ≥ 0.5 | extracted |
+| Active power | code 11 |  | 65.2 |  | mW | ≤ 90 | extracted |
+| Power-down current | VDD + VDDL + IREF, 100 C, CLK running, ff_cold |  |  | 3.51 | µA | ≤ 20 | extracted |
+| Highest base voltage in power-down | 1 µA forced into every base | 0.00308 | 0.00402 | 0.00571 | V | ≤ 0.1 | extracted |
+| Wake-up, PD falling to the tone within 1 dB | code 11, 1 GHz tone | 58.0 | 58.0 | 58.0 | ns | ≤ 100 | extracted |
+| Wake-up after VDD first | code 11 | 58.0 | 58.0 | 59.0 | ns | ≤ 100 | extracted |
+| Wake-up after VDDL first | code 11 | 58.0 | 58.0 | 59.0 | ns | ≤ 100 | extracted |
+| Tone gain after READY, whole chain | code 11, 1 GHz | 22.1 | 22.4 | 22.9 | dB | ≥ 18 | extracted |
+| Highest VCE of a biased npn13G2 | every code, at rest, full-scale tone and overload | 1.33 | 1.39 | 1.45 | V | ≤ 1.5 | extracted |
+| Highest VCE of a biased npn13G2 during wake-up | code 11 | 1.92 | 2.01 | 2.45 | V | ≤ 1.5 (**missed**) | extracted |
+| Highest rppd current density | every code | 0.626 | 0.756 | 0.889 | mA/µm | ≤ 1.2 | extracted |
+| Tail current against its ratio of IREF | every code | 0.562 | 0.562 | 3.58 | % | ≤ 5 | extracted |
+| Gain over 30 mismatch samples, lowest | code 11, tt |  | 20.8 |  | dB | ≥ 18 | extracted |
+| Output offset, sigma of 30 mismatch samples | code 11, tt |  | 26.8 |  | mV | reported | extracted |
+| Model gain | code 11, 1 GHz tone | 21.4 | 21.9 | 22.3 | dB | ≥ 18 | model |
+| Model against the whole chain | code 11, 1 GHz tone | 0.00475 | 0.00707 | 0.00982 | dB | ≤ 0.5 | model against extracted |
 <!-- end -->
 
 ## Gain and match
@@ -100,6 +133,13 @@ no corner.
 The code steps and their largest departure from 6 dB, from the steps bench:
 
 <!-- results.py: steps -->
+| Quantity | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| Step 00 to 01 at 1 GHz (dB) | 6.39 | 6.30 | 6.29 | 6.45 |
+| Step 01 to 10 at 1 GHz (dB) | 6.05 | 6.07 | 5.99 | 6.04 |
+| Step 10 to 11 at 1 GHz (dB) | 6.07 | 6.04 | 5.96 | 6.10 |
+| Largest error at 1 GHz (dB) | 0.385 | 0.295 | 0.287 | 0.452 |
+| Largest error, 100 MHz to 3 GHz (dB) | 0.927 | 1.28 | 1.16 | 0.640 |
 <!-- end -->
 
 The first step falls with frequency because capacitance at the gain stage's emitters
@@ -114,6 +154,18 @@ Tmin, N and Γopt from the noise temperature against the source reflection. N is
 that of the 100 Ω differential source, with the source at 290 K.
 
 <!-- results.py: noise -->
+| Quantity | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| Tmin (K) | 255 | 335 | 223 | 208 |
+| NFmin (dB) | 2.74 | 3.34 | 2.48 | 2.35 |
+| NF, 100 Ω source (dB) | 2.85 | 3.52 | 2.64 | 2.40 |
+| N = Rn·Gopt | 0.297 | 0.391 | 0.261 | 0.241 |
+| Rn (Ω) | 44.0 | 63.4 | 43.2 | 31.8 |
+| \|Γopt\| | 0.195 | 0.238 | 0.248 | 0.140 |
+| ∠Γopt (deg) | 8.60 | 8.02 | 7.44 | 10.4 |
+| \|S11\| | 0.0603 | 0.0947 | 0.0904 | 0.0309 |
+| ∠S11 (deg) | −35.3 | −25.3 | −26.0 | −70.9 |
+| \|Γopt − S11*\| | 0.144 | 0.150 | 0.165 | 0.128 |
 <!-- end -->
 
 ![Noise optimum and the conjugate of S11 at each corner](smith.png)
@@ -186,6 +238,25 @@ The bench then runs the whole chain on transistors with a 10 mV, 1 GHz tone at c
 drives the model in Icarus with the same tone, from PD falling with the sequencer's RTL.
 
 <!-- results.py: model -->
+| Quantity | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| Whole chain on transistors, 1 GHz tone, code 11 (dB) | 21.9 | 22.2 | 22.3 | 21.4 |
+| Model, same tone (dB) | 21.9 | 22.2 | 22.3 | 21.4 |
+| Distance between the two (dB) | 0.00707 | 0.00914 | 0.00982 | 0.00475 |
+| Model wake-up, PD falling to within 1 dB (ns) | 58.0 | 57.0 | 58.0 | 58.0 |
+| gain_db_0, low-frequency gain, code 00 (dB) | 3.15 | 3.52 | 3.79 | 2.65 |
+| gain_db_1, low-frequency gain, code 01 (dB) | 9.76 | 10.1 | 10.3 | 9.28 |
+| gain_db_2, low-frequency gain, code 10 (dB) | 15.9 | 16.2 | 16.4 | 15.4 |
+| gain_db_3, low-frequency gain, code 11 (dB) | 21.9 | 22.3 | 22.3 | 21.5 |
+| zero, pole 1, pole 2, code 00 (GHz) | 3.87 / 11.6 / 32.8 | 3.41 / 10.2 / 20.5 | 3.63 / 10.8 / 22.8 | 4.39 / 14.6 / 33.5 |
+| zero, pole 1, pole 2, code 01 (GHz) | 8.16 / 11.0 / 27.7 | 6.63 / 8.09 / 23.6 | 7.18 / 8.87 / 25.4 | 8.84 / 11.6 / 51.7 |
+| zero, pole 1, pole 2, code 10 (GHz) | 145 / 14.2 / 80.8 | 8.32 / 8.92 / 9.93 | 131 / 12.1 / 55.6 | 63.7 / 18.7 / 42.6 |
+| zero, pole 1, pole 2, code 11 (GHz) | 140 / 13.1 / 22.3 | 36.3 / 11.0 / 14.7 | 158 / 11.3 / 19.6 | 60.9 / 19.0 / 19.3 |
+| clamp_db, gain change while clamped (dB) | −5.36 | −1.95 | −5.25 | −7.54 |
+| vsat_v, tanh level, differential peak (V) | 0.918 | 0.706 | 0.838 | 0.779 |
+| noise_nv, input noise density, source included (nV/√Hz) | 1.61 | 1.72 | 1.59 | 1.54 |
+| bias_tau_ns, bias time constant (ns) | 5.83 | 5.51 | 6.65 | 6.18 |
+| out_cm_v, output common mode (V) | 0.830 | 0.446 | 0.740 | 1.12 |
 <!-- end -->
 
 `make eyes` and `make sweep` run long records on the model alone, with the typical parameters
