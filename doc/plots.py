@@ -10,7 +10,6 @@ import argparse
 import cmath
 import math
 import os
-import re
 import sys
 
 import matplotlib
@@ -20,10 +19,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "measure"))
+from results import CORNERS, printed  # noqa: E402
 from tone import envelope, read_wrdata  # noqa: E402
-
-CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)", re.M)
 
 
 def load(folder, name, columns):
@@ -31,14 +28,6 @@ def load(folder, name, columns):
     if not os.path.exists(path):
         sys.exit(f"plots: missing {path}")
     return read_wrdata(path, columns)
-
-
-def printed(folder):
-    path = os.path.join(folder, "command.log")
-    if not os.path.exists(path):
-        sys.exit(f"plots: missing {path}")
-    with open(path, encoding="utf-8", errors="replace") as stream:
-        return {name: float(value) for name, value in FIGURE.findall(stream.read())}
 
 
 def smith_plot(spec, source, path):
@@ -58,7 +47,7 @@ def smith_plot(spec, source, path):
                       markersize=0.4)
     axis.axhline(0, color="grey", linewidth=0.3)
     for index, corner in enumerate(CORNERS):
-        figures = printed(os.path.join(spec, "noiseparam", corner))
+        figures = printed(spec, "noiseparam", corner)
         optimum = cmath.rect(figures["gamma_opt_mag"], math.radians(figures["gamma_opt_deg"]))
         conjugate = cmath.rect(figures["s11_mag"], -math.radians(figures["s11_deg"]))
         colour = f"C{index}"

@@ -3,14 +3,13 @@
 
 import argparse
 import math
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
+from logic_bench import BenchError, simulate
 from p1db import step_amplitudes
 from spice_run import ROOT, SimulationError, preamble, run, setting
 from tone import WaveformError, compression_point, read_wrdata, tone_amplitude
@@ -22,7 +21,6 @@ CLOCK_PERIOD = 5e-9
 STEP_FIRST, STEP_DB, STEP_TIME, STEPS = 20e-3, 1.0, 3e-9, 20
 BIAS_TOLERANCE = 0.02
 BIAS_START, BIAS_STOP = 40e-9, 100e-9
-CELL_MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
 MODEL_SOURCES = ["model/algshuntvga_model.sv", "model/tone_tb.sv", "rtl/sequencer.sv"]
 
 # the woken macro's control lines at the blocks, as the level shifter drives them
@@ -305,20 +303,10 @@ def chain_gain(folder):
 
 
 def model_tone(folder, parameters_path):
-    sources = [str(ROOT / name) for name in MODEL_SOURCES]
-    sources += [str(CELL_MODELS / "sg13g2_stdcell.v"), str(CELL_MODELS / "sg13g2_udp.v")]
-    compiled = subprocess.run(["iverilog", "-g2012", "-s", "tone_tb", "-o", "tone.vvp"] + sources,
-                              cwd=folder, capture_output=True, text=True)
-    (folder / "iverilog.log").write_text(compiled.stdout + compiled.stderr)
-    if compiled.returncode != 0:
-        raise ModelError(f"iverilog failed: {compiled.stderr.strip()}")
-    done = subprocess.run(["vvp", "-n", "tone.vvp", f"+params={parameters_path}", "+code=3",
-                           f"+amplitude={TONE_AMPLITUDE:g}", f"+frequency={TONE_FREQUENCY:g}", "+seed=1"],
-                          cwd=folder, capture_output=True, text=True, timeout=600)
-    (folder / "vvp.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise ModelError(f"the model's run failed: {(done.stdout + done.stderr).strip()[-300:]}")
-    return printed(done.stdout, ["model_gain_db", "model_wake_ns"])
+    output = simulate("tone_tb", [ROOT / name for name in MODEL_SOURCES], folder,
+                      [f"+params={parameters_path}", "+code=3", f"+amplitude={TONE_AMPLITUDE:g}",
+                       f"+frequency={TONE_FREQUENCY:g}", "+seed=1"])
+    return printed(output, ["model_gain_db", "model_wake_ns"])
 
 
 def main():
@@ -331,7 +319,7 @@ def main():
         write_parameters(parameters_path, parameters, corner)
         model = model_tone(folder, parameters_path)
         chain = chain_gain(folder)
-    except (SimulationError, WaveformError, ModelError, OSError, subprocess.TimeoutExpired) as error:
+    except (SimulationError, WaveformError, ModelError, BenchError, OSError) as error:
         sys.exit(f"model: {error}")
 
     for name, value in parameters.items():
