@@ -208,3 +208,9 @@ names its failing case, its fix and what covers it; the design notes give the ru
        circuit fault for the model takes the model's own code-11 gain below 18 dB.
      - row model_gain and own row model_gain_code3 (model) at every corner; the fault
        tests/faults/clamp_on_enable.patch
+   * - 12
+     - One step of the work held four circuit repairs, six new rows, a new configuration and two
+       drawn blocks, about seven sign-off runs of time with none left for design.
+     - The drawing of the input and gain stages was done as a step of its own, after the
+       corners were closed on the schematic.
+     - no test: a planning finding; the clean-clone CI time of each step is in the design notes
