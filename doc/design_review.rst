@@ -158,9 +158,8 @@ names its failing case, its fix and what covers it; the design notes give the ru
      - Every wake bench probes every npn13G2. Not mended: three attempts are recorded in the
        design notes; the stage-ordered wake-up that holds the row (1.45 V at typical) left the
        power-down operating point unsolved in ngspice and is not in the circuits.
-     - own rows wake_vce, wake_vdd_first_vce and wake_vddl_first_vce, pending with their best
-       figures and their three attempts as out_of_reach records; the pending row
-       wake_follower_vce went
+     - rows wake_vce, wake_vdd_first_vce and wake_vddl_first_vce, locked and judged from the
+       start of the supply ramp, pending; the pending row wake_follower_vce went
    * - 4
      - Load resistors above the rppd current density, 1.44 to 1.49 mA/um at rest.
      - Loads widened; one run with the kit's resistor self-heating on, outside CI (design

@@ -58,8 +58,8 @@ def measure(columns, frequency, source_amplitude, tolerance_db):
 
 
 def wake_stress(columns, devices):
-    """(vce, device path, time) of the highest VCE of a biased npn13G2 from PD falling to the end."""
-    return highest_vce(columns, devices, columns["time"] >= release_time(columns))
+    """(vce, device path, time) of the highest VCE of a biased npn13G2 over the whole run, supply ramps included."""
+    return highest_vce(columns, devices, np.ones_like(columns["time"], dtype=bool))
 
 
 def deck(bench, devices, gain_code):
@@ -120,7 +120,7 @@ def main():
         sys.exit(f"wake: {error}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    print(f"* highest VCE at {path}, {time * 1e9:.3f} ns, {(time - released) * 1e9:.3f} ns after PD falls")
+    print(f"* highest VCE at {path}, {time * 1e9:.3f} ns, {(time - released) * 1e9:.3f} ns from PD falling")
     print(f"vce_max_v = {vce:.6g}")
     print(f"npn_count = {len(devices)}")
 

@@ -168,15 +168,21 @@ def test_wake_slower_settling_reads_longer():
     assert slow > 1.8 * quick
 
 
-def test_wake_stress_takes_highest_biased_vce_after_pd_falls_in_both_orders():
+def test_wake_stress_takes_highest_biased_vce_from_the_supply_ramp_on_in_both_orders():
     columns = wake_columns()
     time = columns["time"]
     columns["vce1"] = np.where(abs(time - 21.5e-9) < 3e-12, 2.3, 1.1)
-    # before PD falls, biased and higher, so it must not count
+    # before PD falls, in the supply ramp, and higher, so it counts
     columns["vce0"] = np.where(abs(time - 10e-9) < 3e-12, 3.0, 0.8)
-    assert wake.wake_stress(columns, WAKE_DEVICES) == (pytest.approx(2.3), "xdut.follower", pytest.approx(21.5e-9))
+    assert wake.wake_stress(columns, WAKE_DEVICES) == (pytest.approx(3.0), "xdut.input", pytest.approx(10e-9))
     columns["vce0"], columns["vce1"] = columns["vce1"], columns["vce0"]
-    assert wake.wake_stress(columns, WAKE_DEVICES) == (pytest.approx(2.3), "xdut.input", pytest.approx(21.5e-9))
+    assert wake.wake_stress(columns, WAKE_DEVICES) == (pytest.approx(3.0), "xdut.follower", pytest.approx(10e-9))
+
+
+def test_wake_stress_skips_a_high_vce_without_current():
+    columns = wake_columns()
+    # vce2 is 2.4 V throughout at 1 nA, below the 10 uA of a biased device
+    assert wake.wake_stress(columns, WAKE_DEVICES)[0] == pytest.approx(1.1)
 
 
 def test_wake_stress_fails_on_a_vce_without_its_current():

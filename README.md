@@ -73,8 +73,8 @@ logic and flow rows from Icarus and the kit's OpenROAD flow. The table is writte
 
 [doc/results.md](doc/results.md) gives every row at every corner, and
 [doc/datasheet.md](doc/datasheet.md) the characteristics, the noise parameters at every corner
-and the curves. The run ends in SIGNOFF OPEN, because the three wake-up VCE rows and the
-band-wide step row are missed after three recorded attempts each, and the kit's DRC deck misses
+and the curves. The run ends in SIGNOFF OPEN, because the three wake-up VCE rows are missed,
+the band-wide step row is missed after three recorded attempts, and the kit's DRC deck misses
 three of the layout rule test cases. `signoff/pending` lists each of them. The crossings of
 process, passives, supply and temperature that missed on the first cut are held by
 `signoff run signoff/crossings.toml`, and the drawn blocks by their own configurations.

@@ -188,9 +188,9 @@ Without CLK the macro stays clamped with READY low.
 ![Wake-up from power-down](wake.png)
 
 The diagram is the tt run of the wake bench, with the sequencer's RTL in Icarus through
-d_cosim and a 10 mV, 1 GHz tone through 100 pF coupling capacitors. During wake-up the input
-pair and the follower tails pass 1.5 V of VCE while they carry current, which the wake_vce rows
-hold as open. The pd, power and supply-order benches simulate the sequencer as the gate netlist
+d_cosim and a 10 mV, 1 GHz tone through 100 pF coupling capacitors. In the 10 ns supply ramp
+before PD falls the gain pair, and during wake-up the input pair and the follower tails, pass
+1.5 V of VCE while they carry current, which the wake_vce rows hold as open. The pd, power and supply-order benches simulate the sequencer as the gate netlist
 that the kit's OpenROAD flow routes (`flow/run_flow.py`, 200 MHz, slow and fast Liberty with a
 5 % derate), so that what is timed is what is simulated. The flow's KLayout DRC runs with the
 deck's density rules off, because density is judged on the filled chip and a bare block of
@@ -268,7 +268,8 @@ in `model/tt.params`, and write [eyes.md](eyes.md) and [sweep.md](sweep.md).
 
 ## Open items
 
-`signoff/pending` lists what is not met. The three wake-up VCE rows and the band-wide step row
-are missed at every corner after three recorded attempts each, which the configuration keeps
-with the rows. The kit's DRC deck, as the sign-off runs it, misses three of the layout rule test
+`signoff/pending` lists what is not met. The three wake-up VCE rows are missed at every
+corner, because the power-on hold, the speed-up path and the ordered wake-up that would hold
+them are not built. The band-wide step row is missed at every corner after three recorded
+attempts, which the configuration keeps with the row. The kit's DRC deck, as the sign-off runs it, misses three of the layout rule test
 cases, and `layout/rules.py` measures those rules on both drawn blocks instead.
