@@ -5,8 +5,8 @@
 * stage holds no state, so with VDDL absent (every VDDL output at 0 V) each X sits at VDD and
 * the outputs rest in the power-down state: EN and BST low, EN_B, BST_B and CLP high, CLP_B low
 * (amplifier off, clamp on). It draws current only while its input is high, which is never the
-* case in power-down. The thermometer bits keep cross-coupled pairs, which draw nothing; their
-* state does not matter while the amplifier is off.
+* case in power-down. The thermometer bits keep cross-coupled pairs, which draw nothing once VDDL
+* has set them; their state does not matter while the amplifier is off.
 
 * ratioed stage: X is low while IN is high and at VDD otherwise
 * pmos load 0.5/10, 1 to 3 uA over the corners, so the nmos holds X within a few mV of VSS

@@ -213,3 +213,23 @@ names its failing case, its fix and what covers it; the design notes give the ru
      - The drawing of the input and gain stages was done as a step of its own, after the
        corners were closed on the schematic.
      - no test: a planning finding; the clean-clone CI time of each step is in the design notes
+
+
+Later findings
+--------------
+
+Findings made on the landed design after the reviews above, each with what now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 44 26 26
+
+   * - #
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - The overload level of the VCE row, the clamp's depth, READY and the latches without VDDL
+       were overstated, and the speed-up path was missing from the pending list.
+     - Documents corrected; pending row speed_up_path.
+     - rows vce_max and wake_up; signoff/pending

@@ -139,7 +139,7 @@ and every part that is not built yet, each with its reason.
 | G1, G0 | input | VDDL | gain code, 11 is the highest gain and 00 is 18 dB lower |
 | PD | input | VDDL | high powers down, asynchronous to CLK |
 | CLK | input | VDDL | 200 MHz clock for the wake-up sequencer |
-| READY | output | VDDL | high once the output is valid |
+| READY | output | VDDL | high once the clamp has released |
 | IREF | input | analog | 100 µA at 27 C, proportional to absolute temperature, sourced into the pin with compliance to VDD |
 | VDD | supply | | 2.375 V to 2.625 V |
 | VDDL | supply | | 1.08 V to 1.32 V |
@@ -160,7 +160,9 @@ typical on the schematic outside CI, took 108 ns to wake. A
 
 The level shifter passes BIAS_ON, BOOST and CLAMP through ratioed stages that hold no state:
 each is an nmos driven from VDDL against a weak pmos, so with VDDL absent every one of them rests
-in the power-down state (amplifier off, clamp on), whatever VDD does.
+in the power-down state (amplifier off, clamp on), whatever VDD does. The gain-code latches are
+not held while VDDL is absent. If VDD rises without VDDL, they can draw far more than the
+power-down current from VDD until leakage settles them.
 
 ## Design
 
@@ -173,8 +175,9 @@ three switched by a thermometer code (T1 = G1 or G0, T2 = G1, T3 = G1 and G0) de
 standard cells. Each branch is a T with its sg13_hv_nmos switch in the middle, which keeps the
 switch's capacitance off the emitters.
 The output buffer is a pair of npn13G2 emitter followers whose collectors share a decoupled
-rail 0.58 V below VDD, so that no biased transistor sees more than 1.5 V even in overload. An
-sg13_hv_pmos between the follower bases clamps the output while the bias settles.
+rail 0.58 V below VDD, so that no biased transistor sees more than 1.5 V even 10 dB past
+compression. An sg13_hv_pmos between the follower bases lowers the output by 2 to 7.5 dB while
+the bias settles, so the output is not valid before READY is high.
 
 The bias distributor copies IREF into every tail. Each tail is an npn13G2 with 0.15 V of rppd
 emitter degeneration at 500 µA per emitter, a copy of one reference leg with the same

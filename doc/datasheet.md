@@ -12,8 +12,8 @@ about equal shares of the noise, which places the noise optimum near the conjuga
 every corner. The optimum is measured with the wide-band frequency-variation method of Hu and
 Sang. The gain stage is a degenerated npn13G2 pair whose four degeneration branches are switched
 by a thermometer code decoded from G1 and G0. The output buffer is a pair of emitter followers
-with a pmos clamp between their bases, which holds the differential output near zero while the
-bias settles.
+with a pmos clamp between their bases, which lowers the output by 2 to 7.5 dB while the bias
+settles. The output is not valid before READY is high.
 
 ```
    INP ──┐  ┌─────────────┐   ┌─────────────┐   ┌───────────────┐
@@ -114,7 +114,7 @@ no corner.
 | Wake-up after VDD first | code 11 | 58.0 | 58.0 | 59.0 | ns | ≤ 100 | extracted |
 | Wake-up after VDDL first | code 11 | 58.0 | 58.0 | 59.0 | ns | ≤ 100 | extracted |
 | Tone gain after READY, whole chain | code 11, 1 GHz | 22.1 | 22.4 | 22.9 | dB | ≥ 18 | extracted |
-| Highest VCE of a biased npn13G2 | every code, at rest, full-scale tone and overload | 1.33 | 1.39 | 1.45 | V | ≤ 1.5 | extracted |
+| Highest VCE of a biased npn13G2 | every code, at rest, full-scale tone and overload to 10 dB past the 1 dB compression point | 1.33 | 1.39 | 1.45 | V | ≤ 1.5 | extracted |
 | Highest VCE of a biased npn13G2 during wake-up | code 11 | 1.92 | 2.01 | 2.45 | V | ≤ 1.5 (**missed**) | extracted |
 | Highest rppd current density | every code | 0.626 | 0.756 | 0.889 | mA/µm | ≤ 1.2 | extracted |
 | Tail current against its ratio of IREF | every code | 0.562 | 0.562 | 3.58 | % | ≤ 5 | extracted |
@@ -123,6 +123,9 @@ no corner.
 | Model gain | code 11, 1 GHz tone | 21.4 | 21.9 | 22.3 | dB | ≥ 18 | model |
 | Model against the whole chain | code 11, 1 GHz tone | 0.00475 | 0.00707 | 0.00982 | dB | ≤ 0.5 | model against extracted |
 <!-- end -->
+
+Inputs larger than the overload of the VCE row take the input-stage tail above 1.5 V at the
+fast, cold corner.
 
 ## Gain and match
 
@@ -183,7 +186,7 @@ Without CLK the macro stays clamped with READY low.
 | BIAS_ON and BOOST rise | none | at once |
 | BOOST falls | 4th | 15 to 20 ns |
 | CLAMP falls, READY rises | 12th | 55 to 60 ns |
-| Output within 1 dB | | 2 to 3 ns after CLAMP falls |
+| Output within 1 dB | | 2 to 3 ns after CLAMP falls at the four corners above, and later with slow transistors at −20 C and high VDD |
 
 ![Wake-up from power-down](wake.png)
 
@@ -268,8 +271,9 @@ in `model/tt.params`, and write [eyes.md](eyes.md) and [sweep.md](sweep.md).
 
 ## Open items
 
-`signoff/pending` lists what is not met. The three wake-up VCE rows are missed at every
-corner, because the power-on hold, the speed-up path and the ordered wake-up that would hold
-them are not built. The band-wide step row is missed at every corner after three recorded
-attempts, which the configuration keeps with the row. The kit's DRC deck, as the sign-off runs it, misses three of the layout rule test
-cases, and `layout/rules.py` measures those rules on both drawn blocks instead.
+`signoff/pending` lists what is not met. The speed-up path is not built, and BOOST drives
+nothing. The three wake-up VCE rows are missed at every corner, because that path, the power-on
+hold and the ordered wake-up that would hold them are not built. The band-wide step row is
+missed at every corner after three recorded attempts, which the configuration keeps with the
+row. The kit's DRC deck, as the sign-off runs it, misses three of the layout rule test cases,
+and `layout/rules.py` measures those rules on both drawn blocks instead.
