@@ -2,7 +2,7 @@
 *
 * BIAS_ON, BOOST and CLAMP each pass through a ratioed stage: an sg13_hv nmos driven from VDDL
 * pulls its node X low against a weak, always-on pmos, and VDD-domain inverters buffer X. The
-* stage holds no state, so with VDDL absent (every VDDL output at 0 V) each X sits at VDD and
+* stage holds no state, so with VDDL absent (every VDDL output at 0 V) each X is pulled to VDD and
 * the outputs rest in the power-down state: EN and BST low, EN_B, BST_B and CLP high, CLP_B low
 * (amplifier off, clamp on). It draws current only while its input is high, which is never the
 * case in power-down. The thermometer bits keep cross-coupled pairs, which draw nothing once VDDL
@@ -11,6 +11,8 @@
 * ratioed stage: X is low while IN is high and at VDD otherwise
 * pmos load 0.5/10, 1 to 3 uA over the corners, so the nmos holds X within a few mV of VSS
 * with 1.08 V of VDDL, and X rises in a few ns when IN falls
+* X follows a rising VDD only through this load, so it lags supply ramps faster than about 1 us
+* and the outputs leave the power-down state for a while (3 us ramps hold it at every corner)
 .subckt shift_ratio IN X VDD VSS
 xn X IN VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xp X VSS VDD VDD sg13_hv_pmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -645,3 +645,39 @@ CI time with the model, logic and flow
    ``make setup`` for the SPICE sequencer and once as the flow bench, about 70 s each. Which
    bench sets the spec group's critical path was not measured; the margin to 30 minutes is
    4 min 21 s.
+
+Supply ramps
+------------
+
+Runs are ``measure/ramp_bench.py benches/ramp.sp`` on the header and netlist of a
+``signoff sim signoff/algshuntvga.toml ramp`` run at the named corner, with the input and gain
+stages extracted. The bench ramps both supplies linearly from 0 V with PD high, together and
+each one first, with the sequencer's power-down outputs from kit buffers on VDDL, IREF from a
+pmos mirror on VDD and the inputs through 100 pF a pin, and judges EN, EN_B, every npn13G2
+base and every npn13G2 VCE while VDD is above 1 V.
+
+Amplifier on during a fast supply ramp
+   No bench judged the supply ramp itself. The wake benches ramp both supplies in 10 ns but
+   judged VCE from PD falling, and the pd bench measures after its 5 ns ramp has settled. Each
+   ratioed stage of the level shifter raises its node X only through its 0.5/10 um pmos, a
+   few uA into some tens of fF, so X lags a fast VDD ramp. The inverters behind it then read X
+   as low, drive EN high and EN_B low, turn the load-rail headers on and release the base
+   pull-downs. With 10 ns ramps at tt, EN reached 2.53 V, the gain-stage collectors (the
+   followers' bases) 2.56 V, and a follower tail carried 14 uA above 1.5 V of VCE; at ss_hot
+   with VDD first, 514 uA, with the gain pair at 1.88 V while it carried current. With 100 ns
+   ramps at tt, EN_B fell 1.48 V below VDD and the followers' bases reached 1.58 V; with
+   300 ns at ss_hot, 1.18 V and 1.26 V. At ss_cold, 1 us ramps left EN_B 0.37 V below VDD and
+   a follower base at 0.60 V as VDD passed 1 V, and 1.5 us ramps lifted the reference diode's
+   node Y in the bias distributor to 0.44 V; what lifts Y there was not traced. Ramps of 2 us
+   held at the four corners, and 3 us held at every corner with every base within 15 mV of
+   VSS. The circuit is unchanged: the README and the datasheet name 3 us as the slowest
+   allowed supply ramp and say what faster ramps do, and the own rows ramp_enable, ramp_base
+   and ramp_overstress hold the bench at 3 us at every corner. The power-on hold of the
+   wake-up plan is not built.
+
+Step control at ss_hot
+   The first ramp bench with 10 us ramps stopped at ss_hot with VDD first, at 16.5 us, as VDDL
+   passed 0.7 V: timestep too small on the reference diode xdy, at zero current. A reltol of
+   5e-5, as in the wake benches, got it through at 10 us but not at 3 us, where it stopped at
+   the same VDDL. With trtol=1 as well, every corner and order runs; each corner takes 1 to
+   1.5 minutes for its three orders.

@@ -233,3 +233,8 @@ Findings made on the landed design after the reviews above, each with what now c
        were overstated, and the speed-up path was missing from the pending list.
      - Documents corrected; pending row speed_up_path.
      - rows vce_max and wake_up; signoff/pending
+   * - 2
+     - With PD high, supply ramps of 300 ns or less turned the amplifier on, and no bench
+       judged the ramp or named its limit.
+     - Supply ramps of 3 µs or longer are required; faster ramps are documented.
+     - own rows ramp_enable, ramp_base and ramp_overstress (ramp bench)

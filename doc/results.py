@@ -20,6 +20,7 @@ FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)", re.M)
 MARKER = re.compile(r"^<!-- results\.py: (\w+) -->\n.*?^<!-- end -->\n", re.M | re.S)
 
 # electrical characteristics: row, quantity, condition
+RAMPS = "3 µs ramps, PD high, VDD above 1 V, every order"
 CHARACTERISTICS = [
     ("gain_max", "Gain \\|Sdd21\\|", "code 11, lowest from 100 MHz to 3 GHz"),
     ("bandwidth", "−3 dB bandwidth", "code 11"),
@@ -42,6 +43,9 @@ CHARACTERISTICS = [
      "every code, at rest, full-scale tone and overload to 10 dB past the 1 dB compression point"),
     ("wake_vce", "Highest VCE of a biased npn13G2 from the supply ramp through wake-up",
      "code 11, 10 ns supply ramps with PD high"),
+    ("ramp_enable", "Highest EN, or VDD − EN_B, in a supply ramp", RAMPS),
+    ("ramp_base", "Highest npn13G2 base in a supply ramp", RAMPS),
+    ("ramp_overstress", "npn13G2 current above 1.5 V of VCE in a supply ramp", RAMPS),
     ("rppd_density", "Highest rppd current density", "every code"),
     ("bias_error", "Tail current against its ratio of IREF", "every code"),
     ("gain_mismatch", "Gain over 30 mismatch samples, lowest", "code 11, tt"),
@@ -63,6 +67,9 @@ SUMMARY = [
     ("feedback_margin", "Input-stage loop, smallest \\|1 + T\\| (own row)"),
     ("vce_max", "Highest VCE of a biased npn13G2"),
     ("wake_vce", "Highest VCE from the supply ramp through wake-up (worst of three)"),
+    ("ramp_enable", "Highest EN, or VDD − EN_B, in a 3 µs supply ramp with PD high (own row)"),
+    ("ramp_base", "Highest base in a 3 µs supply ramp with PD high (own row)"),
+    ("ramp_overstress", "npn13G2 current above 1.5 V of VCE in a 3 µs supply ramp (own row)"),
     ("rppd_density", "Highest rppd current density (own row)"),
     ("bias_error", "Tail current against its ratio of IREF (own row)"),
     ("function", "Tone gain after READY, whole chain"),

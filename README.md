@@ -149,6 +149,12 @@ PD is the sequencer's only reset. It must be high while VDD and VDDL come up, un
 range, and must be raised again after either supply has been lost. With PD low during a supply
 ramp the sequencer can start in any state and READY can rise before the bias has settled.
 
+With PD high, each supply must take at least 3 µs to rise from 0 V to its level. Through such
+ramps, together or either supply first, EN_B stays high, every npn13G2 base stays near VSS and
+no npn13G2 conducts above 1.5 V of VCE (own rows ramp_enable, ramp_base and ramp_overstress).
+Faster ramps, such as the 10 ns ramps of the wake benches, turn the amplifier on briefly even
+though PD is high, and the datasheet gives what they do.
+
 In power-down every npn13G2 base is pulled to VSS, so the input pins sit at 0 V. A source that
 floats in common mode through coupling capacitors must recharge them through the input stage,
 about 620 Ω per side, when the macro wakes. The common-mode capacitance on each input pin,
@@ -160,7 +166,8 @@ typical on the schematic outside CI, took 108 ns to wake. A
 
 The level shifter passes BIAS_ON, BOOST and CLAMP through ratioed stages that hold no state:
 each is an nmos driven from VDDL against a weak pmos, so with VDDL absent every one of them rests
-in the power-down state (amplifier off, clamp on), whatever VDD does. The gain-code latches are
+in the power-down state (amplifier off, clamp on) through any VDD ramp of 3 µs or longer. Their
+weak pmos cannot keep up with faster ramps. The gain-code latches are
 not held while VDDL is absent. If VDD rises without VDDL, they can draw far more than the
 power-down current from VDD until leakage settles them.
 

@@ -181,6 +181,18 @@ through two flip-flops. BOOST falls on the 4th rising CLK edge after PD falls, a
 with READY rising on the 12th. PD rising returns every output to the power-down state at once.
 Without CLK the macro stays clamped with READY low.
 
+With PD high, each supply must take at least 3 µs to rise from 0 V to its level. Through such
+ramps, together or either supply first, EN_B stays high, the base line and every npn13G2 base
+stay within 15 mV of VSS, and no npn13G2 carries more than 0.03 µA while its VCE is above
+1.5 V (ramp rows in the characteristics, every corner). Faster ramps turn the amplifier on
+briefly even though PD is high, because each ratioed node of the level shifter rises only
+through its weak pmos and lags VDD, so EN_B falls and the bases are released. With 300 ns
+ramps EN_B falls 1.2 V below VDD and the followers' bases reach 1.26 V at ss_hot. With 10 ns
+ramps, as in the wake benches, a follower tail carries 0.5 mA above 1.5 V of VCE at ss_hot with
+VDD first. Ramps of 1 to 1.5 µs hold EN_B within 0.4 V of VDD but still lift some bases to 0.4
+to 0.6 V at ss_cold. These figures come from `measure/ramp_bench.py` with shorter ramps, run outside CI
+with the input and gain stages extracted.
+
 | Event | CLK edge after PD falls | Time at 200 MHz |
 |---|---|---|
 | BIAS_ON and BOOST rise | none | at once |
