@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from npn import NetlistError, read_files, transistors
-from spice_run import ROOT, SimulationError, preamble, run, setting
+from spice_run import ROOT, SimulationError, bench_lines, device_probes, preamble, run, setting
 from stress import BIASED, highest_vce
 from tone import WaveformError, read_wrdata
 
@@ -26,32 +26,17 @@ WAVEFORMS = ["time", "vdd", "en", "en_b", "bias", "idd"]
 
 def deck(bench, devices, bases, ramp, vdd_start, vddl_start):
     """The bench's deck with the models, cells, top, ramp and a control section that probes every device."""
-    lines = Path(bench).read_text().splitlines()
-    if not lines:
-        raise SimulationError(f"{bench} is empty")
-    body = []
-    for line in lines[1:]:
-        words = line.split()
-        if words and words[0].lower() == ".end":
-            break
-        if words and words[0].lower() == ".include" and len(words) == 2:
-            included = Path(words[1].strip("\"'"))
-            if not included.is_absolute():
-                line = f".include {(Path(bench).resolve().parent / included).resolve()}"
-        body.append(line)
+    title, body = bench_lines(bench)
     stop = (max(vdd_start, vddl_start) + 1 + SETTLE) * ramp
 
     saves = ["v(vdd)", "v(xdut.en)", "v(xdut.en_b)", "v(xdut.bias)", "vdd#branch"]
-    lets, vectors = [], []
-    for index, base in enumerate(bases):
-        saves.append(f"v({base})")
-        lets.append(f"let vb{index} = v({base})")
-        vectors.append(f"vb{index}")
-    for index, device in enumerate(devices):
-        saves += [f"v({device.collector})", f"v({device.emitter})", device.current_vector]
-        lets += [f"let vce{index} = v({device.collector})-v({device.emitter})",
-                 f"let ic{index} = {device.current_vector}"]
-        vectors += [f"vce{index}", f"ic{index}"]
+    saves += [f"v({base})" for base in bases]
+    lets = [f"let vb{index} = v({base})" for index, base in enumerate(bases)]
+    vectors = [f"vb{index}" for index in range(len(bases))]
+    device_saves, device_lets, device_vectors = device_probes(devices)
+    saves += device_saves
+    lets += device_lets
+    vectors += device_vectors
     control = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8",
                "save " + " ".join(dict.fromkeys(saves)),
                f"tran {ramp / POINTS_PER_RAMP:g} {stop:g} 0 {ramp / POINTS_PER_RAMP:g}",
@@ -59,7 +44,7 @@ def deck(bench, devices, bases, ramp, vdd_start, vddl_start):
                "let idd = -i(vdd)", *lets,
                "wrdata ramp.txt vdd en en_b bias idd " + " ".join(vectors), ".endc"]
     parameters = f".param ramp={ramp:g} vdd_start={vdd_start * ramp:g} vddl_start={vddl_start * ramp:g}"
-    return preamble(lines[0]) + parameters + "\n" + "\n".join(body) + "\n" + "\n".join(control) + "\n.end\n"
+    return preamble(title) + parameters + "\n" + "\n".join(body) + "\n" + "\n".join(control) + "\n.end\n"
 
 
 def judged(columns):

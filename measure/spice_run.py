@@ -38,6 +38,35 @@ def preamble(title, includes=()):
     return "\n".join(lines) + "\n"
 
 
+def bench_lines(bench):
+    """(title, body) of a bench deck, its body cut at .end and its relative includes made absolute."""
+    lines = Path(bench).read_text().splitlines()
+    if not lines:
+        raise SimulationError(f"{bench} is empty")
+    body = []
+    for line in lines[1:]:
+        words = line.split()
+        if words and words[0].lower() == ".end":
+            break
+        if words and words[0].lower() == ".include" and len(words) == 2:
+            included = Path(words[1].strip("\"'"))
+            if not included.is_absolute():
+                line = f".include {(Path(bench).resolve().parent / included).resolve()}"
+        body.append(line)
+    return lines[0], body
+
+
+def device_probes(devices):
+    """(saves, lets, vectors) for the VCE and collector current of every npn13G2, as vce<i> and ic<i>."""
+    saves, lets, vectors = [], [], []
+    for index, device in enumerate(devices):
+        saves += [f"v({device.collector})", f"v({device.emitter})", device.current_vector]
+        lets += [f"let vce{index} = v({device.collector})-v({device.emitter})",
+                 f"let ic{index} = {device.current_vector}"]
+        vectors += [f"vce{index}", f"ic{index}"]
+    return saves, lets, vectors
+
+
 def run(deck, folder, name):
     """Run the deck in folder; return ngspice's output, or raise on any error line or exit code."""
     folder = Path(folder)

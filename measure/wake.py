@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from npn import NetlistError, from_files
-from spice_run import ROOT, SimulationError, preamble, run, setting
+from spice_run import ROOT, SimulationError, bench_lines, device_probes, preamble, run, setting
 from stress import highest_vce
 from tone import WaveformError, envelope, read_wrdata, settling_time
 
@@ -64,32 +64,14 @@ def wake_stress(columns, devices):
 
 def deck(bench, devices, gain_code):
     """The bench's deck with the models, cells and top added, and a control section that probes every device."""
-    lines = Path(bench).read_text().splitlines()
-    if not lines:
-        raise SimulationError(f"{bench} is empty")
-    body = []
-    for line in lines[1:]:
-        words = line.split()
-        if words and words[0].lower() == ".end":
-            break
-        if words and words[0].lower() == ".include" and len(words) == 2:
-            included = Path(words[1].strip("\"'"))
-            if not included.is_absolute():
-                line = f".include {(Path(bench).resolve().parent / included).resolve()}"
-        body.append(line)
-
-    saves = ["v(outp)", "v(outn)", "v(pd)", "v(boost)", "v(clamp)", "v(ready)", "vdd#branch"]
-    lets, vectors = [], []
-    for index, device in enumerate(devices):
-        saves += [f"v({device.collector})", f"v({device.emitter})", device.current_vector]
-        lets += [f"let vce{index} = v({device.collector})-v({device.emitter})",
-                 f"let ic{index} = {device.current_vector}"]
-        vectors += [f"vce{index}", f"ic{index}"]
+    title, body = bench_lines(bench)
+    saves, lets, vectors = device_probes(devices)
+    saves = ["v(outp)", "v(outn)", "v(pd)", "v(boost)", "v(clamp)", "v(ready)", "vdd#branch", *saves]
     control = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8",
                "save " + " ".join(dict.fromkeys(saves)), "run",
                "let vod = v(outp)-v(outn)", "let idd = -i(vdd)", *lets,
                "wrdata wake.txt vod v(pd) v(boost) v(clamp) v(ready) idd " + " ".join(vectors), ".endc"]
-    return (preamble(lines[0]) + f".param gain_code={gain_code}\n" + "\n".join(body) + "\n"
+    return (preamble(title) + f".param gain_code={gain_code}\n" + "\n".join(body) + "\n"
             + "\n".join(control) + "\n.end\n")
 
 
