@@ -35,15 +35,6 @@ def write_wrdata(path, columns):
             stream.write(" ".join(f"{value:.12e}" for value in row) + "\n")
 
 
-@pytest.fixture
-def signoff_settings(monkeypatch, tmp_path):
-    for name in ("header", "netlist"):
-        (tmp_path / f"{name}.spice").write_text(f"* {name}\n")
-        monkeypatch.setenv(f"SIGNOFF_{name.upper()}", str(tmp_path / f"{name}.spice"))
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    return tmp_path
-
-
 # tone amplitudes
 
 def test_tone_amplitude_known_answer():

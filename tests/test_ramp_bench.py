@@ -118,15 +118,6 @@ def test_fails_without_vdd_above_one_volt_or_a_column():
         ramp_bench.overstress(columns, DEVICES)
 
 
-@pytest.fixture
-def signoff_settings(monkeypatch, tmp_path):
-    for name in ("header", "netlist"):
-        (tmp_path / f"{name}.spice").write_text(f"* {name}\n")
-        monkeypatch.setenv(f"SIGNOFF_{name.upper()}", str(tmp_path / f"{name}.spice"))
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    return tmp_path
-
-
 def test_deck_sets_the_order_and_probes_every_base_and_device(signoff_settings):
     text = ramp_bench.deck(ROOT / "benches" / "ramp.sp", DEVICES, BASES, 3e-6, 0, 1)
     lines = text.splitlines()
