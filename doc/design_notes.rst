@@ -679,5 +679,7 @@ Step control at ss_hot
    The first ramp bench with 10 us ramps stopped at ss_hot with VDD first, at 16.5 us, as VDDL
    passed 0.7 V: timestep too small on the reference diode xdy, at zero current. A reltol of
    5e-5, as in the wake benches, got it through at 10 us but not at 3 us, where it stopped at
-   the same VDDL. With trtol=1 as well, every corner and order runs; each corner takes 1 to
-   1.5 minutes for its three orders.
+   the same VDDL. With trtol=1 as well, every corner and order runs. A step cap of a 250th of
+   the ramp gives the figures of a 1000th within 1 % at tt and ss_hot, and the same failures at
+   1 us, 1.5 us and 10 ns, in about half the time; each corner now takes 40 to 60 s of CPU for
+   its three orders.

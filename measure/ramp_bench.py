@@ -20,7 +20,7 @@ OVERSTRESS_V = 1.5
 # (VDD start, VDDL start) in ramp times; the second supply starts as the first one is up
 ORDERS = {"together": (0, 0), "vdd_first": (0, 1), "vddl_first": (1, 0)}
 SETTLE = 0.2
-POINTS_PER_RAMP = 1000
+POINTS_PER_RAMP = 250
 WAVEFORMS = ["time", "vdd", "en", "en_b", "bias", "idd"]
 
 

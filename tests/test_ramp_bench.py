@@ -125,7 +125,7 @@ def test_deck_sets_the_order_and_probes_every_base_and_device(signoff_settings):
     assert ".param ramp=3e-06 vdd_start=0 vddl_start=3e-06" in lines
     assert f".include {ROOT / 'benches' / 'coupled_source.inc'}" in lines
     # the second supply is up at 6 us, and the run settles for a fifth of a ramp after it
-    assert "tran 3e-09 6.6e-06 0 3e-09" in lines
+    assert "tran 1.2e-08 6.6e-06 0 1.2e-08" in lines
     assert "let vb1 = v(b2)" in lines and "let ic1 = @q.xdut.xout.xq1.qnpn13g2[ic]" in lines
     assert [line for line in lines if line.startswith("wrdata")] == [
         "wrdata ramp.txt vdd en en_b bias idd vb0 vb1 vce0 ic0 vce1 ic1"]
