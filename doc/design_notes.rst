@@ -683,3 +683,15 @@ Step control at ss_hot
    the ramp gives the figures of a 1000th within 1 % at tt and ss_hot, and the same failures at
    1 us, 1.5 us and 10 ns, in about half the time; each corner now takes 40 to 60 s of CPU for
    its three orders.
+
+CI time with the ramp bench
+   The clean-clone CI run on the commit that added the ramp bench (``.ci/run`` under
+   ``/usr/bin/time``, empty HOME, 8 cores) was green and took 35 min 42 s and 213
+   core-minutes (12,664 s user and 109 s system), over the budget of 30 minutes and 200
+   core-minutes. The main configuration's spec group took 1,377 s, its faults 328 s and the
+   crossings' rows 240 s. Every bench it shares with the earlier run printed the same figures,
+   but each took longer: the supply-order wake runs 385 to 528 s each, the wake runs 148 to
+   284 s, pdbase 277 to 372 s, power 417 s and pd 379 s. The ramp bench took 67 to 95 s a
+   corner in that run, and about half of that since its step cap. The design without the ramp
+   bench took 41.5 minutes and 251 core-minutes on a clean clone of this machine, so the
+   overrun is not the ramp bench's. What to cut was not settled here.

@@ -51,7 +51,10 @@ logic and flow rows from Icarus and the kit's OpenROAD flow. The table is writte
 | Lowest μ, 10 MHz to 50 GHz | ≥ 1 | 1.47 | 1.40 | ff_cold | extracted |
 | Input-stage loop, smallest \|1 + T\| (own row) | ≥ 0.5 | 0.893 | 0.858 | ss_hot | extracted |
 | Highest VCE of a biased npn13G2 | ≤ 1.5 V | 1.39 V | 1.45 V | ss_hot | extracted |
-| Highest VCE during wake-up (own rows, worst of three) | ≤ 1.5 V | 2.01 V | 2.45 V | ss_hot, **missed** | extracted |
+| Highest VCE from the supply ramp through wake-up (worst of three) | ≤ 1.5 V | 2.05 V | 2.45 V | ss_hot, **missed** | extracted |
+| Highest EN, or VDD − EN_B, in a 3 µs supply ramp with PD high (own row) | ≤ 0.3 V | 0.00196 V | 0.00284 V | ss_hot | extracted |
+| Highest base in a 3 µs supply ramp with PD high (own row) | ≤ 0.1 V | 0.00745 V | 0.0146 V | ss_hot | extracted |
+| npn13G2 current above 1.5 V of VCE in a 3 µs supply ramp (own row) | ≤ 10 µA | 0.00685 µA | 0.0232 µA | ss_cold | extracted |
 | Highest rppd current density (own row) | ≤ 1.2 mA/µm | 0.756 mA/µm | 0.889 mA/µm | ss_hot | extracted |
 | Tail current against its ratio of IREF (own row) | ≤ 5 % | 0.562 % | 3.58 % | ss_hot | extracted |
 | Tone gain after READY, whole chain | ≥ 18 dB | 22.4 dB | 22.1 dB | ff_cold | extracted |

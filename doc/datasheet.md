@@ -115,7 +115,10 @@ no corner.
 | Wake-up after VDDL first | code 11 | 58.0 | 58.0 | 59.0 | ns | ≤ 100 | extracted |
 | Tone gain after READY, whole chain | code 11, 1 GHz | 22.1 | 22.4 | 22.9 | dB | ≥ 18 | extracted |
 | Highest VCE of a biased npn13G2 | every code, at rest, full-scale tone and overload to 10 dB past the 1 dB compression point | 1.33 | 1.39 | 1.45 | V | ≤ 1.5 | extracted |
-| Highest VCE of a biased npn13G2 during wake-up | code 11 | 1.92 | 2.01 | 2.45 | V | ≤ 1.5 (**missed**) | extracted |
+| Highest VCE of a biased npn13G2 from the supply ramp through wake-up | code 11, 10 ns supply ramps with PD high | 1.92 | 2.05 | 2.45 | V | ≤ 1.5 (**missed**) | extracted |
+| Highest EN, or VDD − EN_B, in a supply ramp | 3 µs ramps, PD high, VDD above 1 V, every order | 0.00147 | 0.00196 | 0.00284 | V | ≤ 0.3 | extracted |
+| Highest npn13G2 base in a supply ramp | 3 µs ramps, PD high, VDD above 1 V, every order | 0.00285 | 0.00745 | 0.0146 | V | ≤ 0.1 | extracted |
+| npn13G2 current above 1.5 V of VCE in a supply ramp | 3 µs ramps, PD high, VDD above 1 V, every order | 0.00149 | 0.00685 | 0.0232 | µA | ≤ 10 | extracted |
 | Highest rppd current density | every code | 0.626 | 0.756 | 0.889 | mA/µm | ≤ 1.2 | extracted |
 | Tail current against its ratio of IREF | every code | 0.562 | 0.562 | 3.58 | % | ≤ 5 | extracted |
 | Gain over 30 mismatch samples, lowest | code 11, tt |  | 20.8 |  | dB | ≥ 18 | extracted |

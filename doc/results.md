@@ -1,6 +1,6 @@
 # Results by corner
 
-Written by doc/results.py from the values of `signoff run signoff/algshuntvga.toml`. Every simulated figure comes from the extracted layouts of gain_stage and input_stage (Magic, capacitance only, as each run's cells.spice holds them) with the schematics of the other blocks; values.csv marks the netlist of the simulated rows configured, schematic and that of the rows on the drawing configured. The model rows come from the real-number model in Icarus, built from block runs at the same corner, and the logic and flow rows from Icarus and OpenROAD, at no corner. Where a row runs at several codes or mismatch samples, a corner shows its worst value.
+Written by doc/results.py from the values of `signoff run signoff/algshuntvga.toml, the clean-clone CI run on ff40c52`. Every simulated figure comes from the extracted layouts of gain_stage and input_stage (Magic, capacitance only, as each run's cells.spice holds them) with the schematics of the other blocks; values.csv marks the netlist of the simulated rows configured, schematic and that of the rows on the drawing configured. The model rows come from the real-number model in Icarus, built from block runs at the same corner, and the logic and flow rows from Icarus and OpenROAD, at no corner. Where a row runs at several codes or mismatch samples, a corner shows its worst value.
 
 | Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
@@ -11,6 +11,9 @@ Written by doc/results.py from the values of `signoff run signoff/algshuntvga.to
 | noise_figure | ≤ 6 | dB | 2.85 | 3.522 | 2.642 | 2.397 |
 | stability | ≥ 1 |  | 1.468 | 1.502 | 1.544 | 1.397 |
 | vce_max | ≤ 1.5 | V | 1.392 | 1.448 | 1.329 | 1.378 |
+| wake_vce | ≤ 1.5 | V | 2.053 | 2.449 | 1.92 | 2.13 |
+| wake_vdd_first_vce | ≤ 1.5 | V | 2.009 | 2.448 | 1.919 | 2.131 |
+| wake_vddl_first_vce | ≤ 1.5 | V | 2.011 | 2.451 | 1.921 | 2.132 |
 | function_tt | ≥ 18 | dB | 22.4 |  |  |  |
 | function | ≥ 18 | dB | 22.4 | 22.5 | 22.94 | 22.06 |
 | wake_up | ≤ 100 | ns | 58 | 58 | 58 | 58 |
@@ -32,9 +35,9 @@ Written by doc/results.py from the values of `signoff run signoff/algshuntvga.to
 | wake_vddl_first | ≤ 100 | ns | 58 | 59 | 59 | 58 |
 | source_temperature | ≥ 289.5 | K | 290 | 290 | 290 | 290 |
 | source_temperature_noiseparam | ≥ 289.5 | K | 290 | 290 | 290 | 290 |
-| wake_vce | ≤ 1.5 | V | 2.011 | 2.449 | 1.92 | 2.13 |
-| wake_vdd_first_vce | ≤ 1.5 | V | 2.009 | 2.448 | 1.919 | 2.131 |
-| wake_vddl_first_vce | ≤ 1.5 | V | 2.011 | 2.451 | 1.921 | 2.132 |
+| ramp_enable | ≤ 0.3 | V | 0.001958 | 0.002839 | 0.002738 | 0.00147 |
+| ramp_base | ≤ 0.1 | V | 0.007447 | 0.01465 | 0.007517 | 0.002847 |
+| ramp_overstress | ≤ 10 | uA | 0.006854 | 0.01727 | 0.02321 | 0.001488 |
 | rppd_density | ≤ 1.2 | mA/um | 0.7559 | 0.8886 | 0.6259 | 0.6574 |
 | bias_error | ≤ 5 | % | 0.5617 | 3.581 | 2.083 | 3.338 |
 | feedback_margin | ≥ 0.5 |  | 0.8926 | 0.8583 | 0.8912 | 0.8961 |
