@@ -692,6 +692,7 @@ CI time with the ramp bench
    crossings' rows 240 s. Every bench it shares with the earlier run printed the same figures,
    but each took longer: the supply-order wake runs 385 to 528 s each, the wake runs 148 to
    284 s, pdbase 277 to 372 s, power 417 s and pd 379 s. The ramp bench took 67 to 95 s a
-   corner in that run, and about half of that since its step cap. The design without the ramp
-   bench took 41.5 minutes and 251 core-minutes on a clean clone of this machine, so the
-   overrun is not the ramp bench's. What to cut was not settled here.
+   corner in that run, about 5 core-minutes in all, and about half of that since its step cap.
+   The architecture (Budgets) records 41.5 minutes and 251 core-minutes for the whole check on
+   a quiet clean clone before this work, so the overrun comes from the benches that were there
+   before. What to cut was not settled here.
