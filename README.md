@@ -170,9 +170,9 @@ typical on the schematic outside CI, took 108 ns to wake. A
 The level shifter passes BIAS_ON, BOOST and CLAMP through ratioed stages that hold no state:
 each is an nmos driven from VDDL against a weak pmos, so with VDDL absent every one of them rests
 in the power-down state (amplifier off, clamp on) through any VDD ramp of 3 µs or longer. Their
-weak pmos cannot keep up with faster ramps. The gain-code latches are
-not held while VDDL is absent. If VDD rises without VDDL, they can draw far more than the
-power-down current from VDD until leakage settles them.
+weak pmos cannot keep up with faster ramps. The gain-code latches are not held while VDDL is
+absent. If VDD rises without VDDL, they can draw far more than the power-down current from VDD
+until leakage settles them.
 
 ## Design
 
