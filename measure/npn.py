@@ -9,6 +9,8 @@ SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg
 NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[fpnumkgt])?[a-z]*", re.I)
 PARAMETER = re.compile(r"(\w+)\s*=\s*('[^']*'|\{[^}]*\}|\S+)")
 WIDTHS = (0.1e-6, 1e-3)
+# the ports of the top subcircuit algshuntvga, as the benches connect them
+TOP_NETS = "inp inn outp outn g1 g0 bias_on boost clamp iref vdd vddl 0".split()
 
 
 class NetlistError(Exception):

@@ -7,13 +7,12 @@ import sys
 
 import numpy as np
 
-from npn import NetlistError, net_name, read_files, resistors, transistors
+from npn import TOP_NETS, NetlistError, net_name, read_files, resistors, transistors
 from p1db import step_amplitudes
 from spice_run import ROOT, SimulationError, preamble, run, setting
 from stress import bias_error, highest_density, highest_vce
 from tone import WaveformError, compression_point, read_wrdata
 
-TOP_NETS = "inp inn outp outn g1 g0 bias_on boost clamp iref vdd vddl 0".split()
 FREQUENCY, FIRST_STEP, STEP_DB, STEP_TIME = 1e9, 5e-3, 1.0, 3e-9
 STEP_COUNTS = (41, 51, 61)
 FULL_SCALE_VPPD = 0.6

@@ -7,11 +7,10 @@ from pathlib import Path
 
 import numpy as np
 
-from npn import NetlistError, base_nets, read_subcircuits, transistors
+from npn import TOP_NETS, NetlistError, base_nets, read_subcircuits, transistors
 from spice_run import ROOT, SimulationError, run, setting, standard_cells
 from tone import WaveformError, read_wrdata
 
-TOP_NETS = "inp inn outp outn g1 g0 bias_on boost clamp iref vdd vddl 0".split()
 FORCED = "1u"
 PHASES = {"present": (100e-9, 290e-9), "absent": (400e-9, 590e-9)}
 

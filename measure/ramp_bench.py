@@ -7,12 +7,11 @@ from pathlib import Path
 
 import numpy as np
 
-from npn import NetlistError, read_files, transistors
+from npn import TOP_NETS, NetlistError, from_files
 from spice_run import ROOT, SimulationError, bench_lines, device_probes, preamble, run, setting
 from stress import BIASED, highest_vce
 from tone import WaveformError, read_wrdata
 
-TOP_NETS = "inp inn outp outn g1 g0 bias_on boost clamp iref vdd vddl 0".split()
 RAMP = 3e-6
 # figures are taken while VDD is above this, where the level shifter's inverters can switch
 VDD_JUDGED = 1.0
@@ -129,10 +128,7 @@ def main():
     parser.add_argument("--ramp", type=float, default=RAMP, help="ramp time of each supply, seconds")
     args = parser.parse_args()
     try:
-        subcircuits = read_files([setting("netlist"), ROOT / "circuits" / "algshuntvga.spice"])
-        devices = list(transistors(subcircuits, "algshuntvga", "xdut", TOP_NETS))
-        if not devices:
-            raise NetlistError("no npn13G2 under algshuntvga")
+        devices = from_files([setting("netlist"), ROOT / "circuits" / "algshuntvga.spice"], "algshuntvga", "xdut", TOP_NETS)
         bases = sorted({device.base for device in devices})
         folder = Path(setting("dir"))
         names = [f"vb{index}" for index in range(len(bases))]
@@ -140,8 +136,7 @@ def main():
         orders, currents = {}, {}
         for order, (vdd_start, vddl_start) in ORDERS.items():
             run(deck(args.bench, devices, bases, args.ramp, vdd_start, vddl_start), folder, f"ramp_{order}")
-            (folder / f"ramp_{order}.txt").unlink(missing_ok=True)
-            (folder / "ramp.txt").rename(folder / f"ramp_{order}.txt")
+            (folder / "ramp.txt").replace(folder / f"ramp_{order}.txt")
             columns = read_wrdata(folder / f"ramp_{order}.txt", WAVEFORMS + names)
             orders[order] = measure(columns, devices, bases)
             inside = judged(columns)

@@ -8,12 +8,11 @@ from pathlib import Path
 
 import numpy as np
 
-from npn import NetlistError, from_files
+from npn import TOP_NETS, NetlistError, from_files
 from spice_run import ROOT, SimulationError, bench_lines, device_probes, preamble, run, setting
 from stress import highest_vce
 from tone import WaveformError, envelope, read_wrdata, settling_time
 
-TOP_NETS = "inp inn outp outn g1 g0 bias_on boost clamp iref vdd vddl 0".split()
 FINAL_WINDOWS = 20
 WAVEFORMS = ["time", "vod", "v(pd)", "v(ready)", "idd"]
 
