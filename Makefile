@@ -54,9 +54,11 @@ signoff: setup
 check: test signoff
 
 # datasheet curves, from the run folder of the last sign-off
+RUN = signoff run signoff/algshuntvga.toml on $(shell git rev-parse --short HEAD)
+
 plots: setup
-	$(PYTHON) doc/plots.py build/signoff/algshuntvga/spec
-	$(PYTHON) doc/results.py build/signoff/algshuntvga/spec
+	$(PYTHON) doc/plots.py build/signoff/algshuntvga/spec --run "$(RUN)"
+	$(PYTHON) doc/results.py build/signoff/algshuntvga/spec --run "$(RUN)"
 	$(PYTHON) doc/layout_plots.py --width 600 $(foreach block,$(BLOCKS),build/gds/$(block).gds:doc/layout_$(block).png)
 
 clean:

@@ -2,8 +2,8 @@
 """Datasheet plots from a sign-off run.
 
 Writes doc/gain.png, doc/match.png and doc/wake.png from the typical waveforms, and
-doc/smith.png from the noise parameters of every corner. Each plot names the run folder it
-was drawn from and the netlist its figures come from.
+doc/smith.png from the noise parameters of every corner. Each plot names the sign-off run it
+was drawn from, by command and commit, and the netlist its figures come from.
 """
 
 import argparse
@@ -91,9 +91,10 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--out", default="doc")
     parser.add_argument("--netlist", default="input and gain stages extracted, other blocks schematic")
+    parser.add_argument("--run", required=True, help="the sign-off run, by command and commit, for the footers")
     args = parser.parse_args()
     netlist = args.netlist
-    source = f"{netlist}, {args.corner}, run folder {os.path.normpath(args.spec)}"
+    source = f"{netlist}, {args.corner}, {args.run}"
 
     curves = {}
     for code in range(4):
@@ -130,7 +131,7 @@ def main():
     figure.tight_layout(rect=(0, 0.03, 0.95, 1))
     figure.savefig(os.path.join(args.out, "wake.png"), dpi=100)
 
-    smith_plot(args.spec, f"{netlist}, every corner, run folder {os.path.normpath(args.spec)}",
+    smith_plot(args.spec, f"{netlist}, every corner, {args.run}",
                os.path.join(args.out, "smith.png"))
 
 
