@@ -215,6 +215,90 @@ names its failing case, its fix and what covers it; the design notes give the ru
      - no test: a planning finding; the clean-clone CI time of each step is in the design notes
 
 
+Review of the landed design
+---------------------------
+
+A further review read the netlists and waveforms of a clean-clone sign-off run of the design
+with the drawn core, the model and the datasheet, and ran single decks and Icarus runs of its
+own. Most of its findings belong to the wake-up plan and the common-centroid drawing, which are
+not built yet. The table says what covers each finding now, and where nothing does.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The speed-up path does not exist; BST and BST_B drive nothing.
+     - blocks the specification
+     - Not built.
+     - pending row speed_up_path
+   * - 2
+     - Every wake-up overstresses npn13G2 (2.01 V at tt, 2.45 V at ss_hot).
+     - blocks the specification
+     - Not mended; the rows are now locked and judged from the start of the supply ramp.
+     - rows wake_vce, wake_vdd_first_vce and wake_vddl_first_vce, pending
+   * - 3
+     - With PD high, a 10 ns supply ramp turns the macro on.
+     - blocks the specification
+     - Not mended (no power-on hold). Supply ramps of 3 µs or longer are required and are held.
+     - own rows ramp_enable, ramp_base and ramp_overstress at 3 µs; the 10 ns ramp inside
+       wake_vce
+   * - 4
+     - The clamp attenuates only 1.8 to 7.1 dB.
+     - wrong figure
+     - Not mended; README and datasheet give the depth.
+     - none yet; the model bench prints clamp_db
+   * - 5
+     - The outputs float in power-down.
+     - margin
+     - Not mended.
+     - none yet; the model bench prints out_pd_v
+   * - 6
+     - The band-wide step is recorded as out of reach, though a switched load capacitor at code
+       00 gave 0.66 dB in a trial.
+     - wrong figure
+     - Not mended.
+     - own row gain_step_wide, pending
+   * - 7
+     - The resistors and the gain pair are not in common-centroid form.
+     - blocks the specification
+     - Not mended; the README no longer calls them interdigitated.
+     - pending row common_centroid
+   * - 8
+     - The ac bench's last point below 3 GHz is 2.889 GHz.
+     - wrong figure
+     - Not mended.
+     - none yet
+   * - 9
+     - The model compresses 1.4 to 1.5 dB too late (static-peak rule).
+     - wrong figure
+     - Not mended.
+     - none yet
+   * - 10
+     - The model row compares code 11 at 1 GHz alone, so a wrong response shape passes.
+     - check that cannot fail
+     - Not mended.
+     - none yet
+   * - 11
+     - The model's bandwidth is 10 to 11 % high and its input noise 8 to 10 % low.
+     - wrong figure
+     - Not mended.
+     - none yet
+   * - 12
+     - The logic bench misses half-cycle slips of READY and BOOST.
+     - check that cannot fail
+     - Not mended.
+     - none yet
+
+The five findings on the wake-up plan (follower rail, supply ramp, transmission gate across
+RF, gain tails on in precharge, slow BST) concern circuits that are not built, and no test
+covers them yet.
+
 Later findings
 --------------
 

@@ -92,7 +92,7 @@ schematics.
 
 | Block | Size | Area | Matching as drawn |
 |---|---|---|---|
-| input_stage | 101.2 × 41.0 µm | 4149 µm² | pair A B B A from its four Nx = 8 devices; RF and collector loads interdigitated between dummy ends; tails and their emitter resistors mirrored about the centre line; base and collector tracks cross at the centre line, with a VSS shield between the two nets |
+| input_stage | 101.2 × 41.0 µm | 4149 µm² | pair A B B A from its four Nx = 8 devices; RF and collector loads each as one A and one B segment, side by side between dummy ends, not in common-centroid form; tails and their emitter resistors mirrored about the centre line; base and collector tracks cross at the centre line, with a VSS shield between the two nets |
 | gain_stage | 52.2 × 62.9 µm | 3283 µm² | pair mirrored about the centre line; tails split into two Nx = 3 copies a side, A B B A, each with its own emitter resistor; every degeneration branch has its switch on the centre line and its two resistors mirrored; loads between dummy ends |
 
 ![input stage](doc/layout_input_stage.png)
