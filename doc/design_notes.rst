@@ -695,4 +695,6 @@ CI time with the ramp bench
    corner in that run, about 5 core-minutes in all, and about half of that since its step cap.
    The architecture (Budgets) records 41.5 minutes and 251 core-minutes for the whole check on
    a quiet clean clone before this work, so the overrun comes from the benches that were there
-   before. What to cut was not settled here.
+   before. What to cut was not settled here. A second clean-clone run, on the head with the
+   step cap and the review table, was green in 34 min 30 s and 204 core-minutes (12,108 s user
+   and 108 s system), with the spec group at 1,255 s and the faults at 356 s.
