@@ -670,8 +670,8 @@ Amplifier on during a fast supply ramp
    a follower base at 0.60 V as VDD passed 1 V, and 1.5 us ramps lifted the reference diode's
    node Y in the bias distributor to 0.44 V; what lifts Y there was not traced. Ramps of 2 us
    held at the four corners, and 3 us held at every corner with every base within 15 mV of
-   VSS. The circuit is unchanged: the README and the datasheet name 3 us as the slowest
-   allowed supply ramp and say what faster ramps do, and the own rows ramp_enable, ramp_base
+   VSS. The circuit is unchanged: the README and the datasheet name 3 us as the shortest
+   allowed supply rise time and say what faster ramps do, and the own rows ramp_enable, ramp_base
    and ramp_overstress hold the bench at 3 us at every corner. The power-on hold of the
    wake-up plan is not built.
 
