@@ -698,3 +698,6 @@ CI time with the ramp bench
    before. What to cut was not settled here. A second clean-clone run, on the head with the
    step cap and the review table, was green in 34 min 30 s and 204 core-minutes (12,108 s user
    and 108 s system), with the spec group at 1,255 s and the faults at 356 s.
+   A third, on the head with this note's previous form, was green in 32 min 39 s and 199
+   core-minutes (11,791 s user and 126 s system), with the spec group at 1,279 s and the
+   faults at 309 s: under the core-minute budget, still over 30 minutes of wall time.
