@@ -9,7 +9,7 @@ import numpy as np
 
 from npn import TOP_NETS, NetlistError, from_files
 from spice_run import ROOT, SimulationError, bench_lines, device_probes, preamble, run, setting
-from stress import BIASED, highest_vce
+from stress import BIASED, biased_vces
 from tone import WaveformError, read_wrdata
 
 RAMP = 3e-6
@@ -102,10 +102,7 @@ def overstress(columns, devices):
 def biased_vce(columns, devices):
     """(vce, device path, time) of the highest VCE of a biased npn13G2 while VDD is above VDD_JUDGED, or
     (0, None, None) where none carries more than BIASED."""
-    inside = judged(columns)
-    if not any(np.any(inside & (columns[f"ic{index}"] > BIASED)) for index in range(len(devices))):
-        return 0.0, None, None
-    return highest_vce(columns, devices, inside)
+    return max(biased_vces(columns, devices, judged(columns)), default=(0.0, None, None))
 
 
 def measure(columns, devices, bases):

@@ -13,8 +13,9 @@ def _column(columns, name):
     return columns[name]
 
 
-def highest_vce(columns, devices, inside):
-    """(vce, device path, time) of the highest VCE of any device carrying more than BIASED where inside holds.
+def biased_vces(columns, devices, inside):
+    """[(vce, device path, time)] of the highest VCE of each device that carries more than BIASED where
+    inside holds; devices that never do are left out.
 
     Device i's VCE and collector current are the columns vce<i> and ic<i>."""
     time = columns["time"]
@@ -25,6 +26,12 @@ def highest_vce(columns, devices, inside):
         if np.any(biased):
             at = np.flatnonzero(biased)[np.argmax(vce[biased])]
             found.append((float(vce[at]), device.path, float(time[at])))
+    return found
+
+
+def highest_vce(columns, devices, inside):
+    """(vce, device path, time) of the highest VCE of any device carrying more than BIASED where inside holds."""
+    found = biased_vces(columns, devices, inside)
     if not found:
         raise WaveformError(f"no npn13G2 carries more than {BIASED * 1e6:g} uA")
     return max(found)
